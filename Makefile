@@ -2,9 +2,25 @@
 # Makefile    PEWTER build, tables and tests
 # ==============================================================================
 
-.PHONY: all tables test clean
+CXX      ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
 
-all: tables
+MEAS_SOURCES = tools/meas/waveform.cpp
+MEAS_HEADERS = tools/meas/waveform.hpp
+
+.PHONY: all tools tables test test-meas clean
+
+all: tools
+
+# ------------------------------------------------------------------------------
+# Tools
+# ------------------------------------------------------------------------------
+
+tools: build/bin/loopmeas
+
+build/bin/loopmeas: tools/meas/loopmeas.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Itools/meas -o $@ tools/meas/loopmeas.cpp $(MEAS_SOURCES)
 
 # ------------------------------------------------------------------------------
 # Sizing tables
@@ -12,6 +28,20 @@ all: tables
 
 tables:
 	tools/tables/make-tables build/tables
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+build/meas/meas_test: tests/meas/meas_test.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Itools/meas -o $@ tests/meas/meas_test.cpp $(MEAS_SOURCES)
+
+test-meas: build/meas/meas_test build/bin/loopmeas
+	build/meas/meas_test
+	tests/meas/cli-test build/bin/loopmeas
+
+test: test-meas
 
 clean:
 	rm -rf build
