@@ -195,6 +195,7 @@ void test_bad_input()
     expect_input_error([&] { parse("time ref\n"); }, "header only");
     expect_input_error([&] { parse("time ref\n0 1\n1e-9 1.2.3\n"); }, "garbled number");
     expect_input_error([&] { parse("time ref\n0 1\n1e-9 nan\n"); }, "nan");
+    expect_near(parse("time ref\n0 1\n1e-9 -2.05e-308\n").column("ref")[1], 0.0, 1e-300, "denormal read as a number");
     expect_input_error([&] { parse("time ref\n0 1\n1e-9\n"); }, "missing field");
     expect_input_error([&] { parse("time ref\n0 1\n0 1\n"); }, "time that does not rise");
     expect_input_error([&] { parse("time ref\n0 1\n1e-9 1\n").column("fb"); }, "missing column");

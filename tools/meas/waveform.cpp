@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <fstream>
 #include <limits>
 #include <sstream>
@@ -49,14 +50,11 @@ Table read_table(std::istream& in, const std::string& source)
             throw InputError(source + ":" + std::to_string(number) + ": " + std::to_string(fields.size()) +
                              " fields where the header names " + std::to_string(table.names.size()));
         for (std::size_t k = 0; k < fields.size(); ++k) {
-            std::size_t used = 0;
-            double value = 0;
-            try {
-                value = std::stod(fields[k], &used);
-            } catch (const std::exception&) {
-                used = 0;
-            }
-            if (used != fields[k].size() || !std::isfinite(value))
+            // strtod, not stod, because ngspice writes denormals that stod refuses as out of range
+            char* end = nullptr;
+            double value = std::strtod(fields[k].c_str(), &end);
+            bool whole = end == fields[k].c_str() + fields[k].size();
+            if (!whole || !std::isfinite(value))
                 throw InputError(source + ":" + std::to_string(number) + ": '" + fields[k] + "' is not a finite number");
             table.columns[k].push_back(value);
         }
