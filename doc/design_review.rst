@@ -1,0 +1,106 @@
+================================================================================
+PEWTER design review
+================================================================================
+
+The architecture was reviewed before design work began, by reviewers who had
+only the specification, the plan and the locked limits and who worked concrete
+cases by hand. Their eight findings, DR-1 to DR-8, are answered below. Every fix
+was made in the architecture before any circuit was drawn, and no limit was
+eased.
+
+1. Findings
+================================================================================
+
+The table gives each finding's failing case, its severity, the fix, and the
+test or run that covers it. A covering item marked *built* runs today; one
+marked *pending* is listed in signoff/pending under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 26 32
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DR-1
+     - Both reference edges sample q[2:0] in the middle of its 011 to 100 and
+       111 to 000 transitions, because fb is q2 and the loop aligns it with
+       ref. The counter's clock-to-output delay moves by about 4 codes
+       between corners, and a wrong q0 costs 24 codes.
+     - Blocks the monitor
+     - The counter keeps a copy qn registered on the falling ck4 edge, and
+       the code assembly takes the copy that the sampled d2 shows to be
+       stable. The fine phase (ring bits, d1, d2) is unwrapped sample by
+       sample.
+     - *Built:* the sampler sweep bench (bench sweep) at tt, reference edge
+       stepped over one ck4 period in 5 ps steps, largest decoded step.
+       *Built:* the code assembly unit test (make test-code), counter delays
+       of 3.5 and 9.6 codes and a half-code skew on q2. *Pending:* the sweep
+       at slow and fast (key dr1-corners).
+   * - DR-2
+     - With bands at 2.4 to 4.8 GHz on the typical schematic and an
+       extracted ring at 0.45 to 0.8 of it, the top band after extraction is
+       2.16 to 3.84 GHz, so 3.4 GHz can be missed.
+     - Blocks lock with the drawn ring
+     - The schematic carries wire estimates from a floorplan sketch, and the
+       7-bit band DAC reaches at most 3.0 GHz at the fast corner and at least
+       4.9 GHz at the slow corner on that schematic.
+     - *Built:* the VCO bench (bench vco) at every corner on the wire-loaded
+       schematic. *Pending:* the same bench on the extracted ring, with the
+       extracted-over-schematic ratio per band (key ring-layout).
+   * - DR-3
+     - At the nominal setting the quantised code reaches the lock code 50 to
+       72 ns after the step depending on where lock sits inside its code, so
+       the crossover reading moves by -11% to +25%.
+     - Misses bw_reading
+     - Four selectable sampler reference delays (13 ps apart) and one step at
+       each, averaged; a least-squares crossover through the code
+       transitions; a monitor grid limited to 11 MHz.
+     - *Built:* the four taps in the sampler and their spacing in the sampler
+       block bench. *Pending:* the model bench's lock-point sweep (key
+       model) and the crossover unit test (key logic).
+   * - DR-4
+     - At icp 1, rz 0 and 0.6 GHz/V one code of overshoot moves the peaking
+       reading by 2.0 to 2.5 dB.
+     - Misses peaking_reading
+     - The grid starts at icp 2, and the overshoot is refined by its dwell
+       time and averaged over the four taps.
+     - *Pending:* the model bench's lock-point sweep at the rz 0 settings
+       (key model).
+   * - DR-5
+     - A toggling early/late bit never toggles in a noiseless settled loop,
+       so lock is never declared.
+     - Blocks the sequencer
+     - An always-on window detector samples fb with two delayed copies of ref
+       about 300 ps apart, either side of the lock point. Lock needs equal
+       counts and fb inside the window for 64 cycles.
+     - *Built:* the loop bench reports window_cycles over its last ten
+       cycles. *Pending:* the logic bench with pump mismatch of +3%, 0 and
+       -3% and a case 0.5% off frequency (key logic).
+   * - DR-6
+     - The loop stays closed during the band search, so bands inside the
+       fine range all read the same and the search ends anywhere in them.
+     - Blocks lock
+     - The sequencer asserts hold, which keeps up and dn low in the PFD and
+       switches vctrl and the C1 node to vmid in the filter.
+     - *Built:* the hold bench (bench hold), ref and fb 3% apart for 8 us,
+       largest excursion of vctrl from vmid. *Pending:* the logic bench's
+       band search from -90, 0 and +90 codes (key logic).
+   * - DR-7
+     - A band search that cannot succeed returns the top band silently, and
+       lock wait has no time-out, so every status bit stays at zero.
+     - Blocks lock with no status
+     - band_failed at band 0 or 127 more than 4% off frequency, a 20 us lock
+       time-out with one retry, then lock_failed.
+     - *Pending:* the logic bench with the tuning curve scaled by 0.85 and 1.2
+       and a loss of lock during trim (key logic).
+   * - DR-8
+     - A 25-minute loop run at each corner with benches in series makes one
+       corner's chain take 46 to 56 minutes.
+     - Degrades margin
+     - The transistor loop starts near lock with preset codes and voltages
+       and lasts at most 1 us; benches and corners run side by side.
+     - *Built:* the loop bench prints settle_ns and cpu_s at each corner, and
+       CI prints its wall time per configuration.

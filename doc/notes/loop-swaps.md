@@ -1,0 +1,15 @@
+# Closing the loop, block by block
+
+The loop was first closed with every block as a behavioural stand-in
+(benches/standins/), then each transistor block was swapped in alone or with
+the block it needs. Each line names the run (`benches/loop/run tt` with the
+stand-in list given) and its result. Figures come from the loop bench's
+measurement, on the schematic, at tt.
+
+| Step | Blocks on transistors | Result | Run |
+|---|---|---|---|
+| 0 | none | Locks: phase error 12.6 ps over the last ten cycles, 31.998 VCO cycles per reference cycle, settled 40 ns after the first compared edge, window 10 of 10, 12.8 s CPU | `--band 40 --vctrl 0.5992 --standin` all eleven cells, 500 ns |
+| 1 | bias | Locks: 8.5 ps, 31.999, settled 40 ns, window 10 of 10, 107 s CPU | `--standin` all but bias, 500 ns |
+| 2 | bias, filter | Locks: 18.5 ps (offset -16.8 ps), 31.999, settled 50 ns, window 10 of 10, 112 s CPU | 300 ns |
+| 3 | bias, filter, pump | Locks: 9.3 ps, 31.998, settled 50 ns, window 10 of 10, 217 s CPU | 300 ns |
+| 4 | bias, filter, pump, pfd | Locks: 11.2 ps, 31.998, settled 40 ns, window 10 of 10, 448 s CPU | 300 ns |
