@@ -9,7 +9,6 @@ PEWTER filter block testbench
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .param vdd=1.2 vdd25=2.5
-.temp 27
 
 .include ../circuits/filter.sp
 .include ../circuits/bias.sp
@@ -57,6 +56,7 @@ xw_vctrl  vctrl_h   0 cparasitic c=17f $ wire to pump and vtoi, as in the top le
 .ic v(vctrl_h)=0.9 v(xhold.c1top)=0.9
 
 .options method=trap
+.csparam logic={vdd}
 
 .control
 set num_threads=1
@@ -74,9 +74,9 @@ foreach level 300 600 900
     let b0 = $code % 2
     let b1 = floor($code/2) % 2
     let b2 = floor($code/4) % 2
-    alter vrz0 dc = 1.2*b0
-    alter vrz1 dc = 1.2*b1
-    alter vrz2 dc = 1.2*b2
+    alter vrz0 dc = logic*b0
+    alter vrz1 dc = logic*b1
+    alter vrz2 dc = logic*b2
     ac lin 1 1k 1k
     let ctot = imag(-i(vac))/(2*pi*1k)
     set ctot_value = "$&ctot"

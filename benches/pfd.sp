@@ -9,7 +9,6 @@ PEWTER pfd block testbench
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .param vdd=1.2 vdd25=2.5
-.temp 27
 
 .include ../circuits/pfd.sp
 .include ../circuits/pump.sp

@@ -9,7 +9,6 @@ PEWTER hold testbench
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .param vdd=1.2 vdd25=2.5
-.temp 27
 
 .include ../../circuits/pfd.sp
 .include ../../circuits/pump.sp
@@ -39,12 +38,12 @@ xpfd      ref fb hold up upb dn dnb vdd 0 pfd
 xpump     up upb dn dnb 0 high 0 0 iref vctrl vdd 0 pump
 xfilter   vctrl vmid hold 0 high high vdd 0 filter
 
-* Wire estimates from the top level, and the vtoi input. vtoi is not written
-* yet: an hv NMOS gate of about 40 fF stands in for its vctrl input.
+* Wire estimates from the top level, and the vtoi input: an hv PMOS gate of the
+* same size as its input device, held in inversion, stands in for it here.
 xw_vctrl  vctrl     0 cparasitic c=17f
 xw_vmid   vmid      0 cparasitic c=20f
 xw_iref   iref      0 cparasitic c=10f
-xvtoi_in  vdd25 vctrl 0 0 sg13_hv_nmos w=10u l=0.9u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xvtoi_in  vdd25 vctrl vdd25 vdd25 sg13_hv_pmos w=24u l=0.9u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
 * remaining bias outputs into diode-connected receivers
 xload0    i0 i0 0 0 sg13_lv_nmos w=0.5u l=0.5u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
