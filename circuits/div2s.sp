@@ -129,7 +129,7 @@ Xsyncd cp cn bp bn gp gn vcasc vtail vdd25 vss div2s_sync
 * changes only while d1 is high, when the master holds.
 XQo1  vdd25 an nps vss npn13G2  Nx=1              $ emitter-dotted or, 50 uA
 XQo2  vdd25 bp nps vss npn13G2  Nx=1              $ emitter-dotted or, 50 uA
-XRos  nps nos vss rppd          w=0.5u l=11u b=0  $ 6 kOhm: holds the sink Vce under 1.4 V
+XRos  nps nos vss rppd          w=0.5u l=15u b=0  $ 8 kOhm: holds the sink Vce under 1.5 V
 XQos  nos vtail vss vss npn13G2 Nx=1              $ 50 uA sink
 
 * CML to CMOS
