@@ -113,7 +113,7 @@ meas tran t_fb1 when v(fb)=0.6 rise=2
 meas tran t_fb2 when v(fb)=0.6 rise=4
 let f_fb_mhz = 2/(t_fb2 - t_fb1)/1e6
 meas tran fb_up   when v(fb)=0.6 rise=2
-meas tran fb_down when v(fb)=0.6 fall=2 from=$&fb_up
+meas tran fb_down when v(fb)=0.6 fall=1 td=$&fb_up
 let fb_duty_pct = 100*(fb_down - fb_up)/((t_fb2 - t_fb1)/2)
 
 echo "cycles_checked = $&k"

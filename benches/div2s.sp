@@ -93,6 +93,13 @@ let f_d2_ghz = 6/(t_d2b - t_d2a)/1e9
 meas tran d2_max max v(d2p) from=34n to=42n
 meas tran d2_min min v(d2p) from=34n to=42n
 let d2_swing_v = d2_max - d2_min
+let d1 = v(d1p) - v(d1n)
+meas tran t_d2r when d2=0 rise=1 td=34n
+let t_from = t_d2r - 300e-12
+meas tran t_d1r when d1=0 rise=1 td=$&t_from
+meas tran t_ckr when v(ck4)=0.6 rise=1 td=$&t_d2r
+let d2_delay_ps  = (t_d2r - t_d1r)*1e12
+let ck4_delay_ps = (t_ckr - t_d1r)*1e12
 meas tran t_up   when v(ck4)=0.6 rise=1 td=34n
 meas tran t_down when v(ck4)=0.6 fall=1 from=$&t_up
 meas tran t_next when v(ck4)=0.6 rise=2 td=34n
@@ -120,6 +127,8 @@ let i_vdd_ma   = -i_divl*1000
 echo "f_d2_ghz = $&f_d2_ghz"
 echo "d2_swing_v = $&d2_swing_v"
 echo "duty_pct = $&duty_pct"
+echo "d2_delay_ps = $&d2_delay_ps"
+echo "ck4_delay_ps = $&ck4_delay_ps"
 echo "shift_ps = $&shift_ps"
 echo "held_shift_ps = $&held_shift_ps"
 echo "second_shift_ps = $&second_shift_ps"
