@@ -21,9 +21,9 @@ xp2 nbias        pbias vdd25        vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 as=7.2p
 * ------------------------------------------------------------------------------
 * start is high only while the core carries no current; it then pulls pbias
 * down. pd clamps nbias and start low, so nothing restarts the core.
-xs_load   start vss   vdd25 vdd25 sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak pull-up, about 1 uA
-xs_sense  start nbias vss   vss   sg13_hv_nmos w=2u l=1.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror of xn1 at 5 uA, overpowers xs_load once the core runs
-xs_kick   pbias start vss   vss   sg13_hv_nmos w=1u l=0.9u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pulls pbias down from the zero-current state
+xs_load   start vss   vdd25 vdd25 sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-up, about 10 uA: raises start within 5 ns of the supply
+xs_sense  start nbias vss   vss   sg13_hv_nmos w=8u l=1.8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror of xn1 at 20 uA, twice xs_load once the core runs
+xs_kick   pbias start vss   vss   sg13_hv_nmos w=2u l=0.9u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.3 mA at full drive pulls the 3 pF of pbias down in a few ns
 xpd_core  nbias pd    vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nbias stays below 1 V, so lv is safe here
 xpd_start start pd    vss   vss   sg13_hv_nmos w=1u l=0.9u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ start reaches vdd25, so hv
 

@@ -26,6 +26,7 @@ XQ7 et  nb  vss vss npn13G2 Nx=1 m=2              $ 100 uA, twice the 50 uA refe
 XQ8 vdd25 op f vss npn13G2 Nx=1                   $ follower, one Vbe below op
 XR3 f  fs vss rppd w=0.5u l=19.4u b=0             $ 10 kOhm, keeps the sink Vce under 1.3 V
 XQ9 fs nb vss vss npn13G2 Nx=1                    $ 50 uA follower sink
+XR5 fs vss vss rppd w=0.5u l=190u b=0            $ 200 kOhm bleed, about 7 uA: keeps the follower on while the tails are off
 
 * conversion to 1.2 V
 XM1 z  f  on vdd25 sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Vsg = Vbe + swing = 1.1 V and 20 uA when op is low, 0.4 V and off when high
