@@ -6,7 +6,8 @@ The architecture was reviewed before design work began, by reviewers who had
 only the specification, the plan and the locked limits and who worked concrete
 cases by hand. Their eight findings, DR-1 to DR-8, are answered below. Every fix
 was made in the architecture before any circuit was drawn, and no limit was
-eased.
+eased. A second reading of the plan and the specification brought two more
+cases, DR-9 and DR-10, which were then run on the first transistor circuits.
 
 1. Findings
 ================================================================================
@@ -104,3 +105,19 @@ marked *pending* is listed in signoff/pending under the key given.
        and lasts at most 1 us; benches and corners run side by side.
      - *Built:* the loop bench prints settle_ns and cpu_s at each corner, and
        CI prints its wall time per configuration.
+   * - DR-9
+     - The ring's tail current follows the bias block's beta multiplier and
+       rises with temperature, while the fine range is about +-10% of the
+       band. A band found at one temperature extreme can miss 3.2 GHz at the
+       other, and the sequencer never searches again in run.
+     - Loses lock over temperature
+     - Held in the drift bench: 3.2 GHz lies 3.75% outside the fine range at
+       tt and 14.6% at fast, and 6.07% inside at slow. At the fast corner's
+       process and supplies no band reaches 3.2 GHz at 125 C. A band found at
+       27 C at tt still holds at 125 C, by 1.0%. Not fixed yet: the ring
+       needs a bias whose temperature slope cancels the drift, and the
+       sequencer a new search after loss of lock.
+     - *Built:* the drift bench (bench drift, row drift_hold), which finds the
+       band at -40 and 125 C and checks each at the other extreme. *Pending:*
+       the row itself (key pewter:spec:drift_hold) and the search after loss
+       of lock (key logic).
