@@ -1,0 +1,89 @@
+# PEWTER
+
+PEWTER is a 3.2 GHz integer-N charge-pump PLL for the IHP SG13G2 BiCMOS kit. It
+clocks 3.2 Gb/s full-rate serial transmitters from a 100 MHz reference
+(N = 32), with 2.5 V CML and HBT circuits and 1.2 V CMOS. A built-in monitor
+steps the feedback phase by two VCO cycles, reads the loop's crossover time
+and overshoot from sampled divider and ring phases, and trims the pump current
+and zero resistor so that the bandwidth lies within 5 to 8 MHz and the peaking
+stays at most 2 dB at every corner.
+
+## 1. Block diagram
+
+The reference is compared with the divided VCO in a tristate PFD. The pump
+drives a series rppd and cap_cmim filter, whose voltage sets a fine current
+that vtoi adds to the tail current of a three-stage npn13G2 CML ring. A 7-bit
+band DAC sets the ring's coarse tail current. Two CML divide-by-2 stages and a
+three-bit counter divide by 32, and the second divide-by-2 can swallow one
+input cycle to step the loop. The sampler captures the ring phases and the
+divider bits on both reference edges for the monitor.
+
+```
+ ref 100 MHz ──┬──────────► pfd ──up/dn──► pump ──► filter ──vctrl──► vtoi ──ifine──┐
+               │             ▲  ▲ hold       ▲ icp[3:0]  ▲ rz[2:0], hold             ▼
+               │             │ fb 100 MHz                                ring (3 CML stages, band DAC) ──► outbuf ──► 50 fF
+               │          counter ◄─ ck4 800 MHz ◄─ div2s ◄─ 1.6 GHz ◄─ div2 ◄──┤ p0..n2
+               │             │ q[2:0], qn[2:0]     ▲ swallow │ d2        │ d1    │
+               └──► sampler ◄┴─────────────────────┼─────────┴───────────┴───────┘
+                       │ code_r, code_f, early, late
+                       ▼
+                     logic (sequencer, band search, lock detect, registers, monitor)
+   bias ──► 50 uA references to every block, vmid
+```
+
+## 2. Results
+
+The table below gives the figures measured so far by hand. Every figure comes from the
+schematic (first-cut transistor circuits with wire estimates from floorplan
+sketches), none from a model or an extracted layout, and each names the run
+that made it. The figures at the slow and fast corners come from CI's
+`signoff run`, whose table lands in build/signoff/pewter/spec/table.md. Every
+limit that is not met yet, and every part not built yet, is listed in
+signoff/pending.
+
+| Figure | Value | Limit | Run | From |
+|---|---|---|---|---|
+| Hold: vctrl excursion over 8 us | 0.026 mV tt, 0.100 mV slow, 0.030 mV fast | at most 10 mV | `signoff sim signoff/pewter.toml hold --corner C` | schematic |
+| Bias outputs | 51.0 uA each | 50 uA nominal | benches/bias.sp, tt | schematic |
+| Temperature drift margin | -3.75 % tt, +6.07 % slow, -14.6 % fast | at least 0 | `benches/drift/run C` | schematic |
+| Sampler sweep, largest code step | 12 codes tt, 7 codes fast | at most 1 | `benches/sweep/run C` | schematic |
+
+## 3. Set-up
+
+The IHP SG13G2 kit must lie under `$PDK_ROOT` (here /opt/pdk), with ngspice 45,
+Verilator, g++ and make on the path. Two commands do the rest. The first runs
+the closed loop on transistors at the typical corner and prints its figures.
+The second builds the tools and passes the tests.
+
+```
+benches/loop/run tt
+make test
+```
+
+## 4. Sign-off
+
+The project needs the `signoff` command, which judges every figure against the
+locked limits in signoff/pewter.limits.toml:
+
+```
+signoff run signoff/pewter.toml
+```
+
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the list of open items,
+signoff/pending, which CI prints. One bench at one corner runs with
+`signoff sim signoff/pewter.toml BENCH --corner tt`.
+
+## 5. Repository
+
+The sources are laid out as the table below shows.
+
+| Folder | Contents |
+|---|---|
+| circuits/ | One SPICE subcircuit per block, and the top level pll.sp |
+| benches/ | Block testbenches, the VCO, loop, hold, sweep and drift benches, and the behavioural stand-ins used to close the first loop |
+| tools/ | Loop measurement code (C++17), the code decoder around the Verilated code assembly, and the sizing table generator |
+| rtl/ | SystemVerilog logic (the sampler's code assembly so far) |
+| tests/ | Tests of the measurement code and the code assembly |
+| signoff/ | Sign-off configuration, locked limits and the open items |
+| doc/ | Design review table and design notes (doc/notes/, one per design failure met) |
