@@ -48,7 +48,7 @@ signoff/pending.
 | Loop settling, lock window | 50 ns, 10 of 10 cycles (same run) | | `benches/loop/run tt` | schematic |
 | Loop run CPU, tt | 1575 s, plus 121 s of band search | 15 min aimed at | `benches/loop/run tt` | schematic |
 | Loop band, tt | band 8, 3.198 GHz at vmid | | ring runs of `benches/loop/run tt` | schematic |
-| Loop at slow | 266 ps, 31.948 cycles, not settled in 275 ns | | `benches/loop/run slow` | schematic |
+| Loop at slow | 266 ps, 31.948 cycles, not settled in 275 ns | | `benches/loop/run slow` on a working copy whose ring had a heavier balance load than the committed one | schematic |
 | Hold: vctrl excursion over 8 us | 0.026 mV tt, 0.100 mV slow, 0.030 mV fast | at most 10 mV | `signoff sim signoff/pewter.toml hold --corner C` | schematic |
 | Bias outputs | 51.0 uA each | 50 uA nominal | benches/bias.sp, tt | schematic |
 | Temperature drift margin | -3.75 % tt, +6.07 % slow, -14.6 % fast | at least 0 | `benches/drift/run C` | schematic |
