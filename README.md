@@ -43,12 +43,11 @@ signoff/pending.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
-| Loop phase error, last ten cycles, tt | 23.6 ps (reference 59 ps ahead at start); not settled from 0.45 ns ahead | at most 50 ps | `benches/loop/run tt`, 255 ns | schematic |
-| VCO cycles per reference cycle, tt | 32.004 (same run) | 31.97 to 32.03 | `benches/loop/run tt` | schematic |
-| Loop settling, lock window | 50 ns, 10 of 10 cycles (same run) | | `benches/loop/run tt` | schematic |
-| Loop run CPU, tt | 1575 s, plus 121 s of band search | 15 min aimed at | `benches/loop/run tt` | schematic |
-| Loop band, tt | band 8, 3.198 GHz at vmid | | ring runs of `benches/loop/run tt` | schematic |
-| Loop at slow | 266 ps, 31.948 cycles, not settled in 275 ns | | `benches/loop/run slow` on a working copy whose ring had a heavier balance load than the committed one | schematic |
+| Loop phase error, last ten cycles | 37.9 ps tt, 12.6 ps slow; fast not run (band search fails) | at most 50 ps | CI's `signoff run`, bench loop | schematic |
+| VCO cycles per reference cycle | 31.997 tt, 32.004 slow | 31.97 to 32.03 | CI's `signoff run`, bench loop | schematic |
+| Loop at tt: start error, settling, lock window | 440 ps, 70 ns, 10 of 10 cycles | at least 300 ps at start | CI's `signoff run`, bench loop | schematic |
+| Loop run CPU, tt | 2353 s, plus 178 s of band search | 15 min aimed at | CI's `signoff run`, bench loop | schematic |
+| Loop band, tt | band 8, 3.198 GHz at vmid | | ring runs of the loop bench | schematic |
 | Hold: vctrl excursion over 8 us | 0.026 mV tt, 0.100 mV slow, 0.030 mV fast | at most 10 mV | `signoff sim signoff/pewter.toml hold --corner C` | schematic |
 | Bias outputs | 51.0 uA each | 50 uA nominal | benches/bias.sp, tt | schematic |
 | Temperature drift margin | -3.75 % tt, +6.07 % slow, -14.6 % fast | at least 0 | `benches/drift/run C` | schematic |
