@@ -121,3 +121,15 @@ marked *pending* is listed in signoff/pending under the key given.
        band at -40 and 125 C and checks each at the other extreme. *Pending:*
        the row itself (key pewter:spec:drift_hold) and the search after loss
        of lock (key logic).
+   * - DR-10
+     - The divider bits d1 and d2 switch a latch delay or more after the
+       ring phase wraps, so near a wrap a sample can pair the new ring phase
+       with the old d1 or d2 and read 6 or 12 codes wrong, and only the count
+       has a second copy.
+     - Blocks the monitor
+     - Held in the sampler sweep: steps of up to 12 codes and 10 backward
+       steps at tt, 7 and 8 at fast, over one ck4 period (all 24 codes). Not
+       fixed yet: quadrature copies of d1 and d2, chosen by the next finer
+       phase, are the fix to try.
+     - *Built:* the sampler sweep bench (benches/sweep/run), run by hand
+       because it takes 37 to 48 min a corner. *Pending:* key dr1-sweep.
