@@ -35,11 +35,11 @@ marked *pending* is listed in signoff/pending under the key given.
        the code assembly takes the copy that the sampled d2 shows to be
        stable. The fine phase (ring bits, d1, d2) is unwrapped sample by
        sample.
-     - *Built:* the sampler sweep bench (bench sweep) at tt, reference edge
+     - *Built:* the sampler sweep bench (benches/sweep/run, by hand), reference edge
        stepped over one ck4 period in 5 ps steps, largest decoded step.
        *Built:* the code assembly unit test (make test-code), counter delays
        of 3.5 and 9.6 codes and a half-code skew on q2. *Pending:* the sweep
-       at slow and fast (key dr1-corners).
+       fails at tt and fast (key dr1-sweep).
    * - DR-2
      - With bands at 2.4 to 4.8 GHz on the typical schematic and an
        extracted ring at 0.45 to 0.8 of it, the top band after extraction is
