@@ -66,15 +66,13 @@ xbuf   p1 n1 outp outn ibias_buf vdd25_buf 0 outbuf
 xcoutp outp 0 cap_cmim w=5.77u l=5.77u
 xcoutn outn 0 cap_cmim w=5.77u l=5.77u
 
-* div2 clock input: the ring's own balance load, a copy of it (ring_dummy).
-* div2 itself has no stable DC point and this short deck then finds no
-* operating point; the VCO bench carries the real div2.
-xdiv2  p0 n0 ibias_ring 0 ring_dummy
+* div2 clock input, not yet written: a cap_cmim of the same estimate as the
+* ring's own balance load (10 fF per side)
+xdiv2p p0 0 cap_cmim w=2.6u l=2.6u
+xdiv2n n0 0 cap_cmim w=2.6u l=2.6u
 
-* sampler, idle: two latch inputs per phase as a cap_cmim of 12 fF per side,
-* for the same reason. The estimate is on the heavy side: with the real div2
-* and sampler the VCO bench runs band 12 at 3.19 GHz at tt, against about
-* 2.97 GHz here.
+* sampler, not yet written: two latch inputs per phase, estimated at 6 fF
+* each, as a cap_cmim of 12 fF per phase
 xs0p   p0 0 cap_cmim w=2.83u l=2.83u
 xs0n   n0 0 cap_cmim w=2.83u l=2.83u
 xs1p   p1 0 cap_cmim w=2.83u l=2.83u
@@ -89,9 +87,8 @@ save v(p0) v(n0) v(p1) v(n1) i(vsup) @q.xring.xstage0.xqt.qnpn13g2[ic]
 tran 2p 15n 0 2p
 let vd = v(p0) - v(n0)
 
-* start from the operating point: first time the differential swing passes
-* 0.1 V, about two thirds of its final peak
-meas tran startup when vd=0.1 rise=1
+* start from the operating point: first time the swing passes 0.2 V
+meas tran startup when vd=0.2 rise=1
 let startup_ns = startup * 1e9
 
 * frequency over 20 cycles after 10 ns

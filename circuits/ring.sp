@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt ring p0 n0 p1 n1 p2 n2 band6 band5 band4 band3 band2 band1 band0 ifine iband ibias vdd25 vss
-* floorplan: three 20 x 24 um stages in a row at 26 um pitch; replica, swing reference and amplifier east of stage 2; balance load in a 12 x 30 um column north of stage 2; band DAC and mirrors in a 60 x 40 um block under the stages
+* floorplan: three 20 x 24 um stages in a row at 26 um pitch; replica, swing reference and amplifier east of stage 2; band DAC and mirrors in a 60 x 40 um block under the stages
 * Every stage tail is 8 x the current of the reference diode xqts, which takes
 * half the DAC sum plus ifine from vtoi. iband is a quarter of the DAC part, so
 * ifine = x iband gives a tail of I0 (1 + band/48) (1 + x/4).
@@ -24,7 +24,7 @@ xw_p2 p2 vss cparasitic c=6f $ wire estimate, 62 um wrap-around, stage 2 back to
 xw_n2 n2 vss cparasitic c=6f $ wire estimate, 62 um wrap-around
 
 * balance load on p2/n2, the same as the div2 clock input on p0/n0
-xdummy p2 n2 ibias vss ring_dummy
+xdummy p2 n2 vdd25 vss ring_dummy
 
 * ------------------------------------------------------------------------------
 * Band DAC
@@ -53,7 +53,7 @@ xpsum  dlow  dlow vdd25 vdd25 sg13_hv_pmos w=4u l=0.9u ng=1 m=8 as=1.36p ad=1.36
 xptail ifine dlow vdd25 vdd25 sg13_hv_pmos w=4u l=0.9u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ half the DAC sum into the tail reference
 xpband bandr dlow vdd25 vdd25 sg13_hv_pmos w=4u l=0.9u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ an eighth of the DAC sum for iband
 
-xw_ibias ibias vss cparasitic c=8f $ wire estimate, 40 um across the DAC and 40 um to the balance load
+xw_ibias ibias vss cparasitic c=4f $ wire estimate, 40 um across the DAC
 xw_dlow  dlow  vss cparasitic c=4f $ wire estimate, 40 um
 
 * ------------------------------------------------------------------------------
@@ -79,16 +79,20 @@ xw_bandr bandr vss cparasitic c=2f  $ wire estimate, 20 um
 * swing there.
 xqrep  vrep  ifine erep  vss   npn13G2 Nx=2 $ a quarter of a stage tail, same density as xqts
 xrrep  erep  vss   vss   rppd w=1u l=7u b=0 m=2
-xprep  vrep  vg    vdd25 vdd25 sg13_hv_pmos w=7.5u l=0.45u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u $ a quarter of a stage load
+xprep  vrep  vg    vdd25 vdd25 sg13_hv_pmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ a quarter of a stage load
 xrprep vdd25 vrep  vss   rppd w=0.5u l=105u b=0 $ 54 kOhm
 
-* Drop reference with a knee. The ring's swing as a fraction of the replica
-* drop rises toward the top bands, and xpknee, which conducts as vg falls,
-* takes drop back there. Keep xpknee weak: a strong knee turns the replica
-* loop over. Drop 1.00 V at band 0, 0.69 V at band 127 (tt, vctrl at vmid).
+* Drop reference, shaped. The ring's swing as a fraction of the replica drop
+* falls with the tail current at the lowest bands and rises toward the top
+* bands: xqvar adds drop in proportion to the tail current against the first,
+* and xpknee, which conducts as vg falls, takes drop back against the second.
+* Keep xpknee weak: a strong knee turns the replica loop over. Drop 1.01 V at
+* band 0, 0.71 V at band 127 (tt, vctrl at vmid).
 xrtop  vdd25 vref  vss   rppd w=1u l=96u b=0  $ 24.7 kOhm
-xrbot  vref  vss   vss   rppd w=1u l=128u b=0 $ 33 kOhm, 1.02 V at 2.5 V before the knee
-xpknee vref  vg    vdd25 vdd25 sg13_hv_pmos w=1.6u l=0.7u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ 5 uA at band 0, 27 uA at band 127 (tt)
+xrbot  vref  vss   vss   rppd w=1u l=128u b=0 $ 33 kOhm, 1.02 V at 2.5 V before shaping
+xqvar  vref  ifine evar  vss   npn13G2 Nx=1 $ 6.5 to 17 uA, a quarter of xqts at lower density
+xrvar  evar  vss   vss   rppd w=1u l=56u b=0
+xpknee vref  vg    vdd25 vdd25 sg13_hv_pmos w=1.6u l=0.7u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ 7 uA at band 0, 40 uA at band 127 (tt)
 
 * amplifier: npn pair, folded pmos mirrors, npn mirror onto vg
 xqa1  pa1  vrep  eamp  vss   npn13G2 Nx=1 $ pair at 25 uA each
@@ -106,6 +110,7 @@ xcvg  vgz  vss   cap_cmim w=30u l=30u $ 1.35 pF, dominant pole of the replica lo
 xw_vg   vg   vss cparasitic c=10f $ wire estimate, 100 um along the six loads
 xw_vrep vrep vss cparasitic c=2f  $ wire estimate, 20 um
 xw_vref vref vss cparasitic c=2f  $ wire estimate, 20 um
+xw_evar evar vss cparasitic c=1f  $ wire estimate, 10 um
 xw_eamp eamp vss cparasitic c=1f  $ wire estimate, 10 um
 xw_pa1  pa1  vss cparasitic c=1f  $ wire estimate, 10 um
 xw_pa2  pa2  vss cparasitic c=1f  $ wire estimate, 10 um
@@ -116,8 +121,8 @@ xw_qa4  qa4  vss cparasitic c=1f  $ wire estimate, 10 um
 * One stage
 * ------------------------------------------------------------------------------
 .subckt ring_stage inp inn outp outn vg ts vdd25 vss
-xpl1 outn  vg   vdd25 vdd25 sg13_hv_pmos w=30u l=0.45u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ triode load; at this width vg stays near 0.5 V at band 127, 0.90 V, slow corner, clear of the amplifier rail
-xpl2 outp  vg   vdd25 vdd25 sg13_hv_pmos w=30u l=0.45u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
+xpl1 outn  vg   vdd25 vdd25 sg13_hv_pmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ triode load; its width sets the top band at the slow corner, where vg falls to 0.6 V
+xpl2 outp  vg   vdd25 vdd25 sg13_hv_pmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xrl1 vdd25 outn vss   rppd w=0.5u l=62u b=0 m=4 $ 8 kOhm in parallel keeps the load resistive at the lowest bands
 xrl2 vdd25 outp vss   rppd w=0.5u l=62u b=0 m=4
 xq1  outn  inp  e     vss npn13G2 Nx=1 $ 0.2 to 1 mA, below the fT peak at 2.4 mA
@@ -132,17 +137,7 @@ xw_et et vss cparasitic c=1f $ wire estimate, 10 um
 * ------------------------------------------------------------------------------
 * Balance load
 * ------------------------------------------------------------------------------
-* A copy of the div2 clock input: its coupling capacitor into the gate area of
-* its two clock devices, biased through its resistor. A plain capacitor of the
-* same value would move with the cap corner by 10 %, the div2 input does not.
-.subckt ring_dummy inp inn bias vss
-xcp inp gp   cap_cmim w=10u l=10u $ 150 fF, the div2 coupling capacitor
-xcn inn gn   cap_cmim w=10u l=10u
-xmp vss gp   vss vss sg13_lv_nmos w=10u l=0.13u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ gate of the div2 master and slave clock devices; 0.7 V keeps it inverted like theirs
-xmn vss gn   vss vss sg13_lv_nmos w=10u l=0.13u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xrp gp  bias vss rppd w=0.5u l=10u b=0 $ 5.3 kOhm, the div2 gate bias resistor
-xrn gn  bias vss rppd w=0.5u l=10u b=0
-
-xw_gp gp vss cparasitic c=4f $ wire estimate, 40 um
-xw_gn gn vss cparasitic c=4f $ wire estimate, 40 um
+.subckt ring_dummy inp inn vdd25 vss
+xcp inp vss cap_cmim w=2.6u l=2.6u $ 10 fF, the div2 clock input estimate
+xcn inn vss cap_cmim w=2.6u l=2.6u
 .ends ring_dummy

@@ -7,4 +7,4 @@ Two transients at the same band and almost the same tail current (band 7 at 0.60
 The replica loop was under-damped once its amplifier tail followed ibias at 50 uA: vg rang at about 350 MHz after the ring started and decayed with a time constant near 3 ns.
 
 ## Fix
-A 610 Ohm rppd in series with the 1.35 pF loop capacitor puts a zero at 190 MHz. The ring's frequency was then within 0.03 % of its value at 8.5 ns from 6 ns after start. The VCO bench now measures between 4.5 and 7 ns, and with the ring's later loads the fast corner still creeps after that (see vco-start-settling.md).
+A 610 Ohm rppd in series with the 1.35 pF loop capacitor puts a zero at 190 MHz. The ring's frequency is then within 0.03 % of its final value 6 ns after start, and the VCO bench measures between 6 and 8.5 ns.

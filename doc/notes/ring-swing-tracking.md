@@ -8,5 +8,3 @@ The replica sees a DC drop at the full tail current, but the ring never switches
 
 ## Fix
 The parallel resistor went to 8 kOhm (w 0.5 um, so its own capacitance stays small), the replica resistor to 1.4 x its scaled value so that the replica leans on its pmos harder than the ring at the lowest bands, and the reference drop was shaped: xqvar adds drop in proportion to the tail current and the weak pmos xpknee, driven by vg, takes drop back at the top bands. A stronger knee (w 1.4 um) moved the fast-corner band step back to 2.97 %, and w 2 um stopped the replica loop, so its width is a compromise. With the fix the VCO bench gives band steps of 1.9 to 2.8 % and fine ranges of 6.2 % and more at tt, slow and fast.
-
-xqvar was later taken out and the loads widened: once the ring carried its real loads and balance load, the drop that xqvar added kept the fine range at the slow corner under 6 % (see ring-fine-range-slow.md).
