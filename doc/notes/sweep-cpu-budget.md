@@ -1,10 +1,10 @@
-# The sweep takes four times its CPU budget
+# The sweep takes four to six times its CPU budget
 
 ## Symptom
-A sweep took 2224 s of CPU at tt, 2484 s at slow and 2908 s at fast, against about 600 s a corner (benches/sweep/run, schematic, one thread, with a second run of the same bench on the machine).
+A sweep took 2820 s of CPU at tt, 2637 s at slow and 3656 s at fast, against about 600 s a corner (benches/sweep/run, schematic, one thread). The tt and fast runs shared the machine with about 11 busy jobs on 8 cores. An earlier version of the deck, which differed only in the load on p1, n1, p2 and n2 and gave the same figures, took 2224 s at tt, 2484 s at slow and 2908 s at fast beside one other sweep.
 
 ## Cause
-The sweep needs 250 reference cycles, because each cycle yields one word per edge, and a cycle cannot be much shorter than 2.5 ns. Each half period has to cover the sampler's hold stretch (0.6 to 1.0 ns) and some tracking time, and the words settle 1.4 ns after their edge at slow. The deck holds about 350 MOS instances (counter 174, sampler 148, div2s 23, div2 6) and 160 npn13G2, which cost about 4.6 ms a Newton iteration, and the solver needs about 3.6 iterations for each 6.25 ps step. That comes to about 3.4 s of CPU per ns at tt and 4.4 s at fast, over a 653 ns run.
+The sweep needs 250 reference cycles, because each cycle yields one word per edge, and a cycle cannot be much shorter than 2.5 ns. Each half period has to cover the sampler's hold stretch (0.6 to 1.0 ns) and some tracking time, and the words settle 1.4 ns after their edge at slow. The deck holds about 350 MOS instances (counter 174, sampler 148, div2s 23, div2 6) and 160 npn13G2, which cost about 4.6 ms a Newton iteration, and the solver needs about 3.6 iterations for each 6.25 ps step. That comes to 3.4 to 4.3 s of CPU per ns at tt and 4.4 to 5.6 s at fast, over a 653 ns run.
 
 ## Fix
 Not made within the budget. Steps of 10 ps instead of 5 ps would halve the time but no longer be the covering test of DR-1 in the design review. A shorter sampler hold stretch, or words that settle sooner, would allow a shorter reference period. Several samplers under one set of dividers were estimated to cut about 40%, but they would load d1, d2 and the counts with more than their real load.
