@@ -1,7 +1,7 @@
 # The sweep takes four to six times its CPU budget
 
 ## Symptom
-A sweep took 2820 s of CPU at tt, 2637 s at slow and 3656 s at fast, against about 600 s a corner (benches/sweep/run, schematic, one thread). The tt and fast runs shared the machine with about 11 busy jobs on 8 cores. An earlier version of the deck, which differed only in the load on p1, n1, p2 and n2 and gave the same figures, took 2224 s at tt, 2484 s at slow and 2908 s at fast beside one other sweep.
+A sweep took 2224 s of CPU at tt, 2484 s at slow and 2908 s at fast, against about 600 s a corner (benches/sweep/run, schematic, one thread, beside one other sweep). A second set with 34 fF instead of 10 fF on p2 and n2 gave the same figures and took 2820 s at tt, 2637 s at slow and 3656 s at fast, while the machine carried up to about 11 busy jobs on 8 cores.
 
 ## Cause
 The sweep needs 250 reference cycles, because each cycle yields one word per edge, and a cycle cannot be much shorter than 2.5 ns. Each half period has to cover the sampler's hold stretch (0.6 to 1.0 ns) and some tracking time, and the words settle 1.4 ns after their edge at slow. The deck holds about 350 MOS instances (counter 174, sampler 148, div2s 23, div2 6) and 160 npn13G2, which cost about 4.6 ms a Newton iteration, and the solver needs about 3.6 iterations for each 6.25 ps step. That comes to 3.4 to 4.3 s of CPU per ns at tt and 4.4 to 5.6 s at fast, over a 653 ns run.
