@@ -12,7 +12,7 @@ The assembly decides the 12-code half from the copies q and qn from one code bef
 | tt | 7.8 | 10.3 / 8.8 to 9.9 | 20.4 to 22.2 / 22.6 |
 | slow | 11.0 | 12.7 to 14.3 / 14.5 to 14.7 | 27.0 / 23.7 to 26.4 |
 
-At tt the rising-edge q and the falling-edge qn change in the code before a d2 change, and at slow both copies change between 0.3 codes before and 3 codes after one. The count bits are also sampled by latches without regeneration, so a bit caught in its edge stays near mid-rail for the whole hold.
+At tt the rising-edge q and the falling-edge qn change in the code before a d2 change, and at slow both copies change between 0.3 codes before and 3 codes after one. The count bits are also sampled by latches without regeneration, so a bit caught in its edge stays near mid-rail for the whole hold. With the reference at 10.005 ns (8 cycles over the tt rising-edge slice, schematic) the same word read 12 codes low and the same two words were left unread, so the slice does not come from the fast sweep reference.
 
 ## Fix
 Not made here. Each copy must change between about 2 and 10 codes after a d2 edge (counting 12 codes a half) at every corner. The sampled changes span 6.3 to 14.7 codes over corners, wider than that 8-code window, so no added delay can place them and the count path has to get faster: by about 5 codes (260 ps) at slow and half a code at tt. The path runs through the div2s CML-to-CMOS converter (2.3 to 4.8 codes), the counter's clock to output (3.2 to 6.2 codes) and the sampler's count inputs (1.2 to 3.6 codes). Narrowing the assembly's copy window to the code that holds the d2 change would clear tt and fast but not slow. It would also need the d2 change well inside that code, and at tt d2 is sampled 0.94 to 0.96 codes into it.
