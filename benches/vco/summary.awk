@@ -1,15 +1,18 @@
 # ==============================================================================
-# summary.awk    VCO bench figures from tail currents and anchor frequencies
+# summary.awk    VCO bench figures from tail currents and transient points
 # ==============================================================================
 # Input lines (ngspice echo output, collected by run):
-#   dc     BAND VCTRL ITAIL                      DC tail current, A
-#   fine   BAND VCTRL ITAIL                      same, fine vctrl steps in one band
-#   tran   BAND VCTRL F ITAIL SWING CYCLES       transient anchor, F in GHz
-#   check  BAND VCTRL F ITAIL SWING CYCLES       transient kept out of the interpolation
-#   slope  BAND VCTRL F ITAIL SWING CYCLES       loop band transient, direct use only
-#   verify BAND VCTRL F ITAIL SWING CYCLES       transient at the lock voltage
-# Variables: mode (sweep, lock, loopband, points, fest), target (GHz); for
-# mode fest also band and vctrl. Any missing or malformed input is fatal.
+#   dc     BAND VCTRL ITAIL                        DC tail current, A
+#   fine   BAND VCTRL ITAIL                        same, fine vctrl steps in one band
+#   tran   BAND VCTRL F ITAIL SWING CYCLES STEPS   anchor of the interpolation, F in GHz
+#   point  BAND VCTRL F ITAIL SWING CYCLES STEPS   transient used as it is, never an anchor
+#   verify BAND VCTRL F ITAIL SWING CYCLES STEPS   transient at the lock voltage
+# STEPS is the number of maximum time steps in one cycle.
+# Variables: mode (sweep, lock, loopband, points, fest, anchors, judge),
+# target (GHz); band and vctrl for fest, count for anchors, rows (all or
+# loop) for judge, and for judge the fine range under which (fine_judge) and
+# the band step over which (step_judge) the worst band is run as a transient.
+# Any missing or malformed input is fatal.
 
 function fail(message) {
     print "summary: " message > "/dev/stderr"
@@ -24,12 +27,41 @@ function number(text, what) {
 
 function key(b, v) { return b ":" sprintf("%.2f", v) }
 
-# frequency at tail current i, log-log linear between neighbouring anchors
-function interp(i,    k) {
+# frequency at tail current i: a monotone cubic (Fritsch-Carlson) through the
+# anchors in log f over log I, which follows the bend of f(I) that straight
+# segments cut by up to 0.5 % between anchors
+function interp(i,    k, h, t, a, b) {
     if (i < anchor_i[1] * 0.9999 || i > anchor_i[anchors] * 1.0001)
         fail(sprintf("tail current %.4g A outside the anchors (%.4g to %.4g A)", i, anchor_i[1], anchor_i[anchors]))
+    if (!slopes_done) pchip_slopes()
     for (k = 1; k < anchors - 1 && i > anchor_i[k + 1]; k++) ;
-    return exp(log(anchor_f[k]) + (log(i) - log(anchor_i[k])) * (log(anchor_f[k + 1]) - log(anchor_f[k])) / (log(anchor_i[k + 1]) - log(anchor_i[k])))
+    h = ax[k + 1] - ax[k]; t = (log(i) - ax[k]) / h
+    a = (1 - t) * (1 - t); b = t * t
+    return exp(ay[k] * (1 + 2 * t) * a + ay[k + 1] * (3 - 2 * t) * b + h * t * a * ad[k] - h * (1 - t) * b * ad[k + 1])
+}
+
+function pchip_slopes(    k, n, h0, h1, d0, d1, w1, w2) {
+    n = anchors
+    for (k = 1; k <= n; k++) { ax[k] = log(anchor_i[k]); ay[k] = log(anchor_f[k]) }
+    for (k = 1; k < n; k++) delta[k] = (ay[k + 1] - ay[k]) / (ax[k + 1] - ax[k])
+    if (n == 2) { ad[1] = delta[1]; ad[2] = delta[1]; slopes_done = 1; return }
+    for (k = 2; k < n; k++) {
+        if (delta[k - 1] * delta[k] <= 0) { ad[k] = 0; continue }
+        h0 = ax[k] - ax[k - 1]; h1 = ax[k + 1] - ax[k]
+        w1 = 2 * h1 + h0; w2 = h1 + 2 * h0
+        ad[k] = (w1 + w2) / (w1 / delta[k - 1] + w2 / delta[k])
+    }
+    ad[1] = pchip_end(ax[2] - ax[1], ax[3] - ax[2], delta[1], delta[2])
+    ad[n] = pchip_end(ax[n] - ax[n - 1], ax[n - 1] - ax[n - 2], delta[n - 1], delta[n - 2])
+    slopes_done = 1
+}
+
+# end slope: three-point estimate, kept to the sign and size of the end segment
+function pchip_end(h0, h1, d0, d1,    d) {
+    d = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1)
+    if (d * d0 <= 0) return 0
+    if (d0 * d1 <= 0 && (d > 0 ? d : -d) > 3 * (d0 > 0 ? d0 : -d0)) return 3 * d0
+    return d
 }
 
 # DC tail current of a point, or the given fallback
@@ -39,11 +71,41 @@ function dc_of(b, v, fallback) {
     return fallback
 }
 
+# frequency of a point: its transient, or the interpolation at its DC current
+function f_at(b, v) {
+    if (key(b, v) in tf) return tf[key(b, v)]
+    if (!(key(b, v) in dc)) fail("no DC point for band " b " at " sprintf("%.2f", v) " V")
+    return interp(dc[key(b, v)])
+}
+
+# relative step from band b to b + 1 at 0.6 V; transients only if both are
+function band_step(b) {
+    if ((key(b, 0.6) in tf) && (key(b + 1, 0.6) in tf)) return (tf[key(b + 1, 0.6)] - tf[key(b, 0.6)]) / tf[key(b, 0.6)]
+    return (interp(dc[key(b + 1, 0.6)]) - interp(dc[key(b, 0.6)])) / interp(dc[key(b, 0.6)])
+}
+
+# worse side of band b's fine range; transients only if all three are
+function fine_range(b,    f3, f6, f9) {
+    if ((key(b, 0.3) in tf) && (key(b, 0.6) in tf) && (key(b, 0.9) in tf)) {
+        f3 = tf[key(b, 0.3)]; f6 = tf[key(b, 0.6)]; f9 = tf[key(b, 0.9)]
+    } else {
+        if (!(key(b, 0.3) in dc) || !(key(b, 0.6) in dc) || !(key(b, 0.9) in dc)) fail("no DC points for band " b)
+        f3 = interp(dc[key(b, 0.3)]); f6 = interp(dc[key(b, 0.6)]); f9 = interp(dc[key(b, 0.9)])
+    }
+    return (f9 - f6 < f6 - f3 ? f9 - f6 : f6 - f3) / f6
+}
+
 function vname(v,    s) { s = sprintf("%.2f", v); sub(/\./, "p", s); return s }
+
+function need(b, v) {
+    if (!(key(b, v) in tf) && !(key(b, v) in listed)) { listed[key(b, v)] = 1; printf "%d %.2f\n", b, v }
+}
 
 BEGIN {
     if (target == "") target = 3.2
-    if (mode !~ /^(sweep|lock|loopband|points|fest)$/) fail("unknown mode '" mode "'")
+    if (fine_judge == "") fine_judge = 0.07
+    if (step_judge == "") step_judge = 0.025
+    if (mode !~ /^(sweep|lock|loopband|points|fest|anchors|judge)$/) fail("unknown mode '" mode "'")
 }
 
 NF == 0 { next }
@@ -53,26 +115,21 @@ $1 == "dc" || $1 == "fine" {
     b = number($2, "band"); v = number($3, "vctrl"); i = number($4, "current")
     if (b < 0 || b > 127 || b != int(b)) fail("band out of range: " $0)
     if (i <= 0) fail("tail current not positive: " $0)
-    if ($1 == "dc") { dc[key(b, v)] = i; dc_count++ }
+    if ($1 == "dc") { if (!(key(b, v) in dc)) dc_count++; dc[key(b, v)] = i }
     else { fine_n++; fine_v[fine_n] = v; fine_i[fine_n] = i; fine_band = b; fine_at[key(b, v)] = i }
     next
 }
 
-$1 == "tran" || $1 == "check" || $1 == "slope" || $1 == "verify" {
-    if (NF != 7) fail("bad line: " $0)
+$1 == "tran" || $1 == "point" || $1 == "verify" {
+    if (NF != 8) fail("bad line: " $0)
     b = number($2, "band"); v = number($3, "vctrl"); f = number($4, "frequency")
-    i = number($5, "current"); s = number($6, "swing"); c = number($7, "cycles")
+    i = number($5, "current"); s = number($6, "swing"); c = number($7, "cycles"); st = number($8, "steps")
     if (f <= 0 || i <= 0 || c < 2) fail("no oscillation in: " $0)
-    if ($1 == "tran") {
-        tran_n++; tran_b[tran_n] = b; tran_v[tran_n] = v; tran_f[tran_n] = f; tran_i[tran_n] = i; tran_s[tran_n] = s
-        tf[key(b, v)] = f
-    } else if ($1 == "slope") {
-        tf[key(b, v)] = f
-    } else if ($1 == "check") {
-        check_n++; check_f[check_n] = f; check_i[check_n] = i
-    } else {
-        verify_f = f; verify_seen = 1
-    }
+    if (st < 48.5) fail(sprintf("%.1f time steps a cycle in: %s", st, $0))
+    tran_n++; tran_b[tran_n] = b; tran_v[tran_n] = v; tran_f[tran_n] = f; tran_i[tran_n] = i
+    tran_s[tran_n] = s; tran_tag[tran_n] = $1
+    if ($1 == "verify") { verify_f = f; verify_seen = 1 }
+    else tf[key(b, v)] = f
     next
 }
 
@@ -81,25 +138,46 @@ $1 == "tran" || $1 == "check" || $1 == "slope" || $1 == "verify" {
 END {
     if (failed) exit 1
 
-    # step size guide for run: an upper bound of the frequency at the DC
-    # current of one point, 12 GHz per mA (the ring runs at 6 to 9)
-    if (mode == "fest") {
-        if (key(band, vctrl) in dc) printf "%.3g\n", 1.2e4 * dc[key(band, vctrl)]
-        else if (key(band, vctrl) in fine_at) printf "%.3g\n", 1.2e4 * fine_at[key(band, vctrl)]
-        else print 12
-        exit 0
-    }
-
     # anchors sorted by tail current; the DC current of the same point is
     # used where there is one, because the interpolation looks up DC currents
     # and the mean current of an oscillating stage differs from it by ~0.4%
-    anchors = tran_n
-    for (n = 1; n <= tran_n; n++) { anchor_i[n] = dc_of(tran_b[n], tran_v[n], tran_i[n]); anchor_f[n] = tran_f[n] }
+    anchors = 0
+    for (n = 1; n <= tran_n; n++) if (tran_tag[n] == "tran") {
+        anchors++
+        anchor_i[anchors] = dc_of(tran_b[n], tran_v[n], tran_i[n]); anchor_f[anchors] = tran_f[n]
+    }
     for (n = 2; n <= anchors; n++)
         for (m = n; m > 1 && anchor_i[m] < anchor_i[m - 1]; m--) {
             t = anchor_i[m]; anchor_i[m] = anchor_i[m - 1]; anchor_i[m - 1] = t
             t = anchor_f[m]; anchor_f[m] = anchor_f[m - 1]; anchor_f[m - 1] = t
         }
+
+    # time step guide for run: an upper bound of the frequency of one point,
+    # 3 % above the interpolation inside the anchors, else 14 GHz per mA
+    if (mode == "fest") {
+        i = dc_of(band, vctrl, 0)
+        if (i > 0 && anchors >= 2 && i >= anchor_i[1] && i <= anchor_i[anchors]) printf "%.4g\n", 1.03 * interp(i)
+        else if (i > 0) printf "%.4g\n", 1.4e4 * i
+        else print 12
+        exit 0
+    }
+
+    # anchors for the sweep: both ends of the range, band 0 at 0.6 V, and
+    # bands at 0.6 V spaced evenly in log current between them
+    if (mode == "anchors") {
+        if (dc_count < 384) fail("only " dc_count " of 384 DC points")
+        i_low = dc[key(0, 0.6)]; i_high = dc[key(127, 0.9)]
+        pick[key(0, 0.3)] = 1; pick[key(0, 0.6)] = 1; pick[key(127, 0.9)] = 1
+        for (k = 1; k <= count; k++) {
+            goal = exp(log(i_low) + k * (log(i_high) - log(i_low)) / (count + 1))
+            best = 0
+            for (b = 1; b <= 127; b++) if (abs_diff(log(dc[key(b, 0.6)]), log(goal)) < abs_diff(log(dc[key(best, 0.6)]), log(goal))) best = b
+            pick[key(best, 0.6)] = 1
+        }
+        for (p in pick) { split(p, part, ":"); printf "%d %s %.6e\n", part[1], part[2], dc[p] | "sort -g -k3" }
+        exit 0
+    }
+
     for (n = 2; n <= anchors; n++)
         if (anchor_i[n] <= anchor_i[n - 1] * 1.00001 && mode != "points") fail("two anchors at the same tail current")
 
@@ -147,24 +225,56 @@ END {
     for (n = 2; n <= anchors; n++)
         if (anchor_f[n] <= anchor_f[n - 1]) fail(sprintf("frequency falls with tail current between %.4g and %.4g A", anchor_i[n - 1], anchor_i[n]))
 
-    # band nearest the target at 0.6 V
-    for (b = 0; b <= 127; b++) {
-        if (!(key(b, 0.6) in dc)) fail("no DC point for band " b " at 0.60 V")
-        f6[b] = (key(b, 0.6) in tf) ? tf[key(b, 0.6)] : interp(dc[key(b, 0.6)])
-    }
+    # band nearest the target at 0.6 V, and the next nearest
+    for (b = 0; b <= 127; b++) f6[b] = f_at(b, 0.6)
     lb = 0
     for (b = 1; b <= 127; b++) if (abs_diff(f6[b], target) < abs_diff(f6[lb], target)) lb = b
     if (mode == "loopband") { print lb; exit 0 }
 
-    # vctrl for the target in the loop band, from the fine DC steps
+    # points still to be run as transients: the loop band at 0.30, 0.60 and
+    # 0.90 V and a neighbour within 0.5 % of a tie, and for rows = all the
+    # worst band step and the worst fine range where they come within 0.5
+    # and 1 point of their limits (3 and 6 %). Farther away the interpolation,
+    # good to about 0.1 % of frequency, cannot change a verdict. A worst band
+    # that the interpolation puts within 0.05 (step) or 0.1 point (fine) of a
+    # band already run is not run as well: near a flat minimum each run only
+    # hands the worst place to the next band.
+    if (mode == "judge") {
+        need(lb, 0.3); need(lb, 0.6); need(lb, 0.9)
+        for (b = lb - 1; b <= lb + 1; b += 2)
+            if (b >= 0 && b <= 127 && abs_diff(f6[b], target) - abs_diff(f6[lb], target) < 0.005 * target) need(b, 0.6)
+        if (rows == "all") {
+            if (dc_count < 384) fail("only " dc_count " of 384 DC points")
+            worst = 0
+            for (b = 1; b < 127; b++) if (band_step(b) > band_step(worst)) worst = b
+            run_step = -1
+            for (b = 0; b < 127; b++) if ((key(b, 0.6) in tf) && (key(b + 1, 0.6) in tf) && band_step(b) > run_step) run_step = band_step(b)
+            if (band_step(worst) > step_judge && band_step(worst) > run_step + 0.0005) { need(worst, 0.6); need(worst + 1, 0.6) }
+            worst = 0
+            for (b = 1; b <= 127; b++) if (fine_range(b) < fine_range(worst)) worst = b
+            run_fine = 1
+            for (b = 0; b <= 127; b++) if ((key(b, 0.3) in tf) && (key(b, 0.6) in tf) && (key(b, 0.9) in tf) && fine_range(b) < run_fine) run_fine = fine_range(b)
+            if (fine_range(worst) < fine_judge && fine_range(worst) < run_fine - 0.001) { need(worst, 0.3); need(worst, 0.6); need(worst, 0.9) }
+        }
+        exit 0
+    }
+
+    # vctrl for the target in the loop band: the fine DC steps through the
+    # interpolation, corrected by the loop band's own transients (their ratio
+    # to the interpolation, linear in vctrl between 0.30, 0.60 and 0.90 V)
     if (fine_n < 2 || fine_band != lb) fail("no fine vctrl steps in the loop band " lb)
+    if (!(key(lb, 0.3) in tf) || !(key(lb, 0.6) in tf) || !(key(lb, 0.9) in tf)) fail("no transients at 0.30, 0.60 and 0.90 V in the loop band " lb)
+    for (k = 0; k < 3; k++) {
+        corr_v[k] = 0.3 + 0.3 * k
+        if (!(key(lb, corr_v[k]) in fine_at)) fail("no fine DC step at " corr_v[k] " V in the loop band")
+        corr[k] = tf[key(lb, corr_v[k])] / interp(fine_at[key(lb, corr_v[k])])
+    }
     lock_v = ""
     for (n = 2; n <= fine_n; n++) {
-        fa = interp(fine_i[n - 1]); fb = interp(fine_i[n])
+        fa = interp(fine_i[n - 1]) * correction(fine_v[n - 1]); fb = interp(fine_i[n]) * correction(fine_v[n])
         if (fa <= target && fb >= target) { lock_v = fine_v[n - 1] + (target - fa) * (fine_v[n] - fine_v[n - 1]) / (fb - fa); break }
     }
     if (lock_v == "") fail(sprintf("%.3f GHz is outside band %d's fine range", target, lb))
-    if (!(key(lb, 0.3) in tf) || !(key(lb, 0.9) in tf)) fail("no transient at 0.30 and 0.90 V in the loop band")
     kvco = (tf[key(lb, 0.9)] - tf[key(lb, 0.3)]) / 0.6
 
     if (mode == "lock") {
@@ -179,38 +289,47 @@ END {
     # whole sweep
     if (dc_count < 384) fail("only " dc_count " of 384 DC points")
     if (!(key(0, 0.3) in tf) || !(key(127, 0.9) in tf)) fail("no transient at band 0, 0.30 V or band 127, 0.90 V")
-    fine_range = 1e9; fine_band_worst = -1
-    for (b = 0; b <= 127; b++) {
-        if (!(key(b, 0.3) in dc) || !(key(b, 0.9) in dc)) fail("no DC point for band " b " at 0.30 or 0.90 V")
-        f3 = (key(b, 0.3) in tf) ? tf[key(b, 0.3)] : interp(dc[key(b, 0.3)])
-        f9 = (key(b, 0.9) in tf) ? tf[key(b, 0.9)] : interp(dc[key(b, 0.9)])
-        side = f9 - f6[b] < f6[b] - f3 ? f9 - f6[b] : f6[b] - f3
-        if (side / f6[b] < fine_range) { fine_range = side / f6[b]; fine_band_worst = b }
+    fine_worst = 0
+    for (b = 1; b <= 127; b++) if (fine_range(b) < fine_range(fine_worst)) fine_worst = b
+    step_worst = 0
+    for (b = 1; b < 127; b++) if (band_step(b) > band_step(step_worst)) step_worst = b
+    check = 0; checked = 0
+    for (n = 1; n <= tran_n; n++) if (tran_tag[n] == "point") {
+        i = dc_of(tran_b[n], tran_v[n], 0)
+        if (i == 0) fail("no DC point for the transient at band " tran_b[n] ", " tran_v[n] " V")
+        d = abs_diff(interp(i), tran_f[n]) / tran_f[n]
+        if (d > check) check = d
+        checked++
     }
-    step = -1e9
-    for (b = 0; b < 127; b++) if ((f6[b + 1] - f6[b]) / f6[b] > step) { step = (f6[b + 1] - f6[b]) / f6[b]; step_band = b }
-    check = 0
-    for (n = 1; n <= check_n; n++) {
-        fi = interp(dc_of(check_b[n], check_v[n], check_i[n]))
-        if (abs_diff(fi, check_f[n]) / check_f[n] > check) check = abs_diff(fi, check_f[n]) / check_f[n]
-    }
+    if (checked == 0) fail("no transient point to check the interpolation")
     swing_min = 1e9; swing_max = 0
     for (n = 1; n <= tran_n; n++) { if (tran_s[n] < swing_min) swing_min = tran_s[n]; if (tran_s[n] > swing_max) swing_max = tran_s[n] }
+    judged = ((key(fine_worst, 0.3) in tf) && (key(fine_worst, 0.6) in tf) && (key(fine_worst, 0.9) in tf)) \
+        + ((key(step_worst, 0.6) in tf) && (key(step_worst + 1, 0.6) in tf))
 
     printf "f_low_ghz = %.4f\n", tf[key(0, 0.3)]
     printf "f_high_ghz = %.4f\n", tf[key(127, 0.9)]
-    printf "fine_range_pct = %.3f\n", 100 * fine_range
-    printf "fine_range_band = %d\n", fine_band_worst
-    printf "band_step_pct = %.3f\n", 100 * step
-    printf "band_step_band = %d\n", step_band
+    printf "fine_range_pct = %.3f\n", 100 * fine_range(fine_worst)
+    printf "fine_range_band = %d\n", fine_worst
+    printf "band_step_pct = %.3f\n", 100 * band_step(step_worst)
+    printf "band_step_band = %d\n", step_worst
+    printf "worst_bands_on_transients = %d\n", judged
     printf "loop_band = %d\n", lb
+    printf "f_loop_band_ghz = %.4f\n", f6[lb]
     printf "kvco_ghz_per_v = %.4f\n", kvco
     printf "vctrl_lock_v = %.4f\n", lock_v
     if (verify_seen) printf "f_lock_ghz = %.4f\n", verify_f
     printf "swing_min_v = %.4f\n", swing_min
     printf "swing_max_v = %.4f\n", swing_max
     printf "interp_check_pct = %.3f\n", 100 * check
+    printf "interp_checks = %d\n", checked
     printf "anchors = %d\n", anchors
+}
+
+# ratio of transient to interpolation at vctrl v in the loop band
+function correction(v) {
+    if (v <= corr_v[1]) return corr[0] + (v - corr_v[0]) * (corr[1] - corr[0]) / (corr_v[1] - corr_v[0])
+    return corr[1] + (v - corr_v[1]) * (corr[2] - corr[1]) / (corr_v[2] - corr_v[1])
 }
 
 function abs_diff(a, b) { return a > b ? a - b : b - a }

@@ -7,4 +7,4 @@ An anchor transient ending at 8.5 ns failed with "Timestep too small; time = 8.5
 ngspice shortens the last step to land on the stop time, and the VBIC model did not converge on the sliver of a step that was left.
 
 ## Fix
-The transient runs to 8.6 ns and the measurements stop at 8.5 ns.
+Every transient runs 0.1 ns past the end of its measurements (to 7.1 ns, with the measurements ending at 7.0 ns).

@@ -7,4 +7,8 @@ The first VCO bench ran a transient at each of the 384 band and vctrl points. Se
 The cost scales with points times cycles, and no point can be shortened below the replica loop's settling.
 
 ## Fix
-The ring's frequency depends on band and vctrl only through the stage tail current, so the bench sweeps every point in DC for that current (one nested DC sweep with the band code as a voltage), runs transients at about 20 anchor points, and interpolates log f over log I between anchors. Three points left out of the interpolation check it (interp_check_pct, 0.1 to 0.2 % at tt, slow and fast), and the limits' corner points and the loop band's points are transients themselves. Anchors are all at 0.60 V except the two range ends, because transients of different points at nearly equal currents disagree by up to 0.2 % and would bend the interpolation.
+The ring's frequency depends on band and vctrl only through the stage tail current, so every point gets its tail current from a DC sweep and its frequency by interpolation in log f over log I through seven transient anchors: both ends of the range (band 0 at 0.30 V, band 127 at 0.90 V), band 0 at 0.60 V, and four bands at 0.60 V spaced evenly in log current. Straight segments between the anchors missed transients at the fast corner by up to 0.5 % (band 6 at 0.60 V), and a monotone cubic through the same anchors misses them by under 0.1 %, so the interpolation is the cubic.
+
+The points that the rows are judged on are transients of their own: band 0 at 0.30 V, band 127 at 0.90 V, the loop band at 0.30, 0.60 and 0.90 V, and the worst band step and the worst fine range when they come within 0.5 and 1 point of their limits. They are compared with the interpolation for interp_check_pct. Running the new worst band after each such transient chased a flat minimum of the fine range across four bands at fast (bands 60 to 63, 5 minutes of CPU), so a band the interpolation puts within 0.1 point of one already run is not run.
+
+Each transient is 7.1 ns long with its maximum step at 50 steps a cycle of an upper bound of its frequency: the interpolation plus 3 %, or along the anchors the exponent of f(I) over the last interval (at least 1) plus 2 %. The bench took 387 s of CPU at tt, 538 s at slow and 627 s at fast (sweeps of the final ring, one thread, with other engineers' runs on the machine). The fast corner costs most because its ring runs fastest, up to 10.2 GHz.
