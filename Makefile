@@ -8,7 +8,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
 MEAS_SOURCES = tools/meas/waveform.cpp
 MEAS_HEADERS = tools/meas/waveform.hpp
 
-.PHONY: all tools tables test test-meas clean
+.PHONY: all tools tables test test-meas test-vco clean
 
 all: tools
 
@@ -41,7 +41,10 @@ test-meas: build/meas/meas_test build/bin/loopmeas
 	build/meas/meas_test
 	tests/meas/cli-test build/bin/loopmeas
 
-test: test-meas
+test-vco:
+	benches/vco/test-summary
+
+test: test-meas test-vco
 
 clean:
 	rm -rf build
