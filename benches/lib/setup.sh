@@ -87,7 +87,7 @@ run_ngspice() {
     fi
     if grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|failed!$|no such vector' "$log"; then
         echo "ngspice reported an error on $deck, see $log:" >&2
-        grep -E '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|failed!$|no such vector' "$log" | head -3 >&2
+        grep -E '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|failed!$|no such vector' "$log" | head -3 | sed "s/^/ngspice: /" >&2
         return 1
     fi
 }

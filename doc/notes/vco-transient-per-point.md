@@ -11,4 +11,4 @@ The ring's frequency depends on band and vctrl only through the stage tail curre
 
 The points that the rows are judged on are transients of their own: band 0 at 0.30 V, band 127 at 0.90 V, the loop band at 0.30, 0.60 and 0.90 V, and the worst band step and the worst fine range when they come within 0.5 and 1 point of their limits. They are compared with the interpolation for interp_check_pct. Running the new worst band after each such transient chased a flat minimum of the fine range across four bands at fast (bands 60 to 63, 5 minutes of CPU), so a band the interpolation puts within 0.1 point of one already run is not run.
 
-Each transient is 7.1 ns long with its maximum step at 50 steps a cycle of an upper bound of its frequency: the interpolation plus 3 %, or along the anchors the exponent of f(I) over the last interval (at least 1) plus 2 %. The bench took 387 s of CPU at tt, 538 s at slow and 627 s at fast (sweeps of the final ring, one thread, with other engineers' runs on the machine). The fast corner costs most because its ring runs fastest, up to 10.2 GHz.
+Each transient is 7.1 ns long with its maximum step at 50 steps a cycle of an upper bound of its frequency: the interpolation plus 3 %, or along the anchors the exponent of f(I) over the last interval (at least 1) plus 2 %. The bench took 249 s of CPU at tt, 415 s at slow and 670 s at fast (`signoff sim signoff/pewter.toml vco --corner C`, present ring, one thread, with other runs on the machine). The fast corner costs most because its ring runs fastest, up to 10.2 GHz, and because three of its points need a second run from the seed (vco-anchor-step-chain.md).
