@@ -48,6 +48,12 @@ signoff/pending.
 | Loop at tt: start error, settling, lock window | 440 ps, 70 ns, 10 of 10 cycles | at least 300 ps at start | CI's `signoff run`, bench loop | schematic |
 | Loop run CPU, tt | 2353 s, plus 178 s of band search | 15 min aimed at | CI's `signoff run`, bench loop | schematic |
 | Loop band, tt | band 8, 3.198 GHz at vmid | | ring runs of the loop bench | schematic |
+| Lowest band, lowest frequency | 2.471 GHz tt, 2.251 GHz slow, 2.746 GHz fast | at most 3.0 GHz | `signoff sim signoff/pewter.toml vco --corner C` | schematic |
+| Highest band, highest frequency | 8.149 GHz tt, 6.972 GHz slow, 10.164 GHz fast | at least 3.4 GHz | same runs | schematic |
+| Fine range, worst side of worst band | 7.65 % tt, 6.02 % slow, 6.91 % fast | at least 6 % | same runs | schematic |
+| Band step, widest | 1.92 % tt, 1.57 % slow, 2.36 % fast | at most 3 % | same runs | schematic |
+| VCO gain at the loop band, 0.30 to 0.90 V mean | 1.04 GHz/V tt (band 8), 0.80 GHz/V slow (band 19), 1.38 GHz/V fast (band 2) | | same runs | schematic |
+| VCO bench CPU | 249 s tt, 415 s slow, 670 s fast | about 10 min | same runs | schematic |
 | Hold: vctrl excursion over 8 us | 0.026 mV tt, 0.100 mV slow, 0.030 mV fast | at most 10 mV | `signoff sim signoff/pewter.toml hold --corner C` | schematic |
 | Bias outputs | 51.0 uA each | 50 uA nominal | benches/bias.sp, tt | schematic |
 | Temperature drift margin | -3.75 % tt, +6.07 % slow, -14.6 % fast | at least 0 | `benches/drift/run C` | schematic |
