@@ -6,5 +6,8 @@ rbias ibias vss 10k
 bsense sense vss v = 0.6 + v(ckp) - v(ckn)
 abridge [sense] [clock] standin_adc
 atoggle anti clock NULL NULL state anti standin_dff
-aout [state anti] [d1p d1n] standin_cml
+* levels follow vdd25 through the power-up ramp
+aout [state anti] [fixed_d1p fixed_d1n] standin_cml
+bd1p d1p vss v = v(fixed_d1p) * v(vdd25) / 2.5
+bd1n d1n vss v = v(fixed_d1n) * v(vdd25) / 2.5
 .ends div2

@@ -7,6 +7,9 @@ rswallow swallow vss 100k
 bsense sense vss v = 0.6 + v(d1p) - v(d1n)
 abridge [sense] [clock] standin_adc
 atoggle anti clock NULL NULL state anti standin_dff
-aout [state anti] [d2p d2n] standin_cml
+* levels follow vdd25 through the power-up ramp
+aout [state anti] [fixed_d2p fixed_d2n] standin_cml
+bd2p d2p vss v = v(fixed_d2p) * v(vdd25) / 2.5
+bd2n d2n vss v = v(fixed_d2n) * v(vdd25) / 2.5
 acmos [state] [ck4] standin_dac
 .ends div2s

@@ -17,5 +17,15 @@ aphase2 control phase2 ring_osc2
 ainv0 phase0 anti0 standin_inv
 ainv1 phase1 anti1 standin_inv
 ainv2 phase2 anti2 standin_inv
-aout [phase0 anti0 phase1 anti1 phase2 anti2] [p0 n0 p1 n1 p2 n2] standin_cml
+aout [phase0 anti0 phase1 anti1 phase2 anti2] [fixed_p0 fixed_n0 fixed_p1 fixed_n1 fixed_p2 fixed_n2] standin_cml
+
+* supply tracking
+* The bridge levels do not follow vdd25, so during the power-up ramp they
+* would drive transistor inputs above their supply. Scale them with vdd25.
+bp0 p0 vss v = v(fixed_p0) * v(vdd25) / 2.5
+bn0 n0 vss v = v(fixed_n0) * v(vdd25) / 2.5
+bp1 p1 vss v = v(fixed_p1) * v(vdd25) / 2.5
+bn1 n1 vss v = v(fixed_n1) * v(vdd25) / 2.5
+bp2 p2 vss v = v(fixed_p2) * v(vdd25) / 2.5
+bn2 n2 vss v = v(fixed_n2) * v(vdd25) / 2.5
 .ends ring
