@@ -43,10 +43,10 @@ signoff/pending.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
-| Loop phase error, last ten cycles | 37.9 ps tt, 12.6 ps slow; fast not run (band search fails) | at most 50 ps | CI's `signoff run`, bench loop | schematic |
-| VCO cycles per reference cycle | 31.997 tt, 32.004 slow | 31.97 to 32.03 | CI's `signoff run`, bench loop | schematic |
+| Loop phase error, last ten cycles | 37.9 ps tt, 12.6 ps slow; 83.8 ps fast, not settled by 355 ns | at most 50 ps | CI's `signoff run`, bench loop (fast: hand run `benches/loop/run fast`, band 1) | schematic |
+| VCO cycles per reference cycle | 31.997 tt, 32.004 slow, 31.991 fast | 31.97 to 32.03 | CI's `signoff run`, bench loop (fast: the same hand run) | schematic |
 | Loop at tt: start error, settling, lock window | 440 ps, 70 ns, 10 of 10 cycles | at least 300 ps at start | CI's `signoff run`, bench loop | schematic |
-| Loop run CPU, tt | 2353 s, plus 178 s of band search | 15 min aimed at | CI's `signoff run`, bench loop | schematic |
+| Loop run CPU | 2353 s tt, plus 178 s of band search; 3446 s fast, plus 111 s | 15 min aimed at | CI's `signoff run`, bench loop (fast: the same hand run) | schematic |
 | Loop band, tt | band 8, 3.198 GHz at vmid | | ring runs of the loop bench | schematic |
 | Lowest band, lowest frequency | 2.471 GHz tt, 2.251 GHz slow, 2.746 GHz fast | at most 3.0 GHz | `signoff sim signoff/pewter.toml vco --corner C` | schematic |
 | Highest band, highest frequency | 8.149 GHz tt, 6.972 GHz slow, 10.164 GHz fast | at least 3.4 GHz | same runs | schematic |
