@@ -33,30 +33,29 @@ divider bits on both reference edges for the monitor.
 
 ## 2. Results
 
-The table below gives the figures measured so far by hand. Every figure comes from the
+The table below gives the figures measured so far. Every figure comes from the
 schematic (first-cut transistor circuits with wire estimates from floorplan
 sketches), none from a model or an extracted layout, and each names the run
-that made it. The figures at the slow and fast corners come from CI's
-`signoff run`, whose table lands in build/signoff/pewter/spec/table.md. Every
-limit that is not met yet, and every part not built yet, is listed in
-signoff/pending.
+that made it, either CI's `signoff run` (whose table lands in
+build/signoff/pewter/spec/table.md) or a hand run. Every limit that is not met
+yet, and every part not built yet, is listed in signoff/pending.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
-| Loop phase error, last ten cycles | 37.9 ps tt, 12.6 ps slow; 83.8 ps fast, not settled by 355 ns | at most 50 ps | CI's `signoff run`, bench loop (fast: hand run `benches/loop/run fast`, band 1) | schematic |
-| VCO cycles per reference cycle | 31.997 tt, 32.004 slow, 31.991 fast | 31.97 to 32.03 | CI's `signoff run`, bench loop (fast: the same hand run) | schematic |
+| Loop phase error, last ten cycles | 37.9 ps tt; 152.0 ps slow and 83.8 ps fast, neither settled by 355 ns | at most 50 ps | CI's `signoff run`, bench loop | schematic |
+| VCO cycles per reference cycle | 31.997 tt, 31.993 slow, 31.991 fast | 31.97 to 32.03 | CI's `signoff run`, bench loop | schematic |
 | Loop at tt: start error, settling, lock window | 440 ps, 70 ns, 10 of 10 cycles | at least 300 ps at start | CI's `signoff run`, bench loop | schematic |
-| Loop run CPU | 2353 s tt, plus 178 s of band search; 3446 s fast, plus 111 s | 15 min aimed at | CI's `signoff run`, bench loop (fast: the same hand run) | schematic |
-| Loop band, tt | band 8, 3.198 GHz at vmid | | ring runs of the loop bench | schematic |
+| Loop run CPU | 2547 s tt, 2473 s slow, 3322 s fast, plus 141 to 198 s of band search | 15 min aimed at | CI's `signoff run`, bench loop | schematic |
+| Loop band | band 8 tt (3.191 GHz at vmid), 21 slow (3.216 GHz), 1 fast (3.226 GHz) | | ring runs of the loop bench in CI | schematic |
 | Lowest band, lowest frequency | 2.471 GHz tt, 2.251 GHz slow, 2.746 GHz fast | at most 3.0 GHz | `signoff sim signoff/pewter.toml vco --corner C` | schematic |
 | Highest band, highest frequency | 8.149 GHz tt, 6.972 GHz slow, 10.164 GHz fast | at least 3.4 GHz | same runs | schematic |
 | Fine range, worst side of worst band | 7.65 % tt, 6.02 % slow, 6.91 % fast | at least 6 % | same runs | schematic |
 | Band step, widest | 1.92 % tt, 1.57 % slow, 2.36 % fast | at most 3 % | same runs | schematic |
 | VCO gain at the loop band, 0.30 to 0.90 V mean | 1.04 GHz/V tt (band 8), 0.80 GHz/V slow (band 19), 1.38 GHz/V fast (band 2) | | same runs | schematic |
-| VCO bench CPU | 249 s tt, 415 s slow, 670 s fast | about 10 min | same runs | schematic |
+| VCO bench CPU | 249 s tt, 415 s slow, 670 s fast alone; 447 s, 640 s and 932 s in CI beside the other benches | about 10 min | same runs, and CI's `signoff run` | schematic |
 | Hold: vctrl excursion over 8 us | 0.026 mV tt, 0.100 mV slow, 0.030 mV fast | at most 10 mV | `signoff sim signoff/pewter.toml hold --corner C` | schematic |
 | Bias outputs | 51.0 uA each | 50 uA nominal | benches/bias.sp, tt | schematic |
-| Temperature drift margin | -3.75 % tt, +6.07 % slow, -14.6 % fast | at least 0 | `benches/drift/run C` | schematic |
+| Temperature drift margin | -2.11 % tt, +5.27 % slow, -14.5 % fast | at least 0 | CI's `signoff run`, bench drift | schematic |
 | Sampler sweep, largest code step | 12 codes tt, 7 codes fast | at most 1 | `benches/sweep/run C` | schematic |
 
 ## 3. Set-up
