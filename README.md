@@ -51,7 +51,7 @@ yet, and every part not built yet, is listed in signoff/pending.
 | Highest band, highest frequency | 8.149 GHz tt, 6.972 GHz slow, 10.164 GHz fast | at least 3.4 GHz | same runs | schematic |
 | Fine range, worst side of worst band | 7.65 % tt, 6.02 % slow, 6.91 % fast | at least 6 % | same runs | schematic |
 | Band step, widest | 1.92 % tt, 1.57 % slow, 2.36 % fast | at most 3 % | same runs | schematic |
-| VCO gain at the loop band, 0.30 to 0.90 V mean | 1.04 GHz/V tt (band 8), 0.80 GHz/V slow (band 19), 1.38 GHz/V fast (band 2) | | same runs | schematic |
+| VCO gain at the VCO bench's loop band (nearest 3.2 GHz at 0.60 V), mean slope from 0.30 to 0.90 V | 1.04 GHz/V tt (band 8), 0.80 GHz/V slow (band 19), 1.38 GHz/V fast (band 2); the slope at vmid is steeper, 2.23 GHz/V at tt from band 8 at 0.55 to 0.65 V, and the bench does not print it yet | 0.6 to 1.5 GHz/V planned | same runs; the tt slope at vmid from the first loop's ring runs | schematic |
 | VCO bench CPU | 249 s tt, 415 s slow, 670 s fast alone; 447 s, 640 s and 932 s in CI beside the other benches | about 10 min | same runs, and CI's `signoff run` | schematic |
 | Hold: vctrl excursion over 8 us | 0.026 mV tt, 0.100 mV slow, 0.030 mV fast | at most 10 mV | `signoff sim signoff/pewter.toml hold --corner C` | schematic |
 | Bias outputs | 51.0 uA each | 50 uA nominal | benches/bias.sp, tt | schematic |
