@@ -8,6 +8,8 @@ cases by hand. Their eight findings, DR-1 to DR-8, are answered below. Every fix
 was made in the architecture before any circuit was drawn, and no limit was
 eased. A second reading of the plan and the specification brought two more
 cases, DR-9 and DR-10, which were then run on the first transistor circuits.
+A review of the first closed loop brought DR-11 to DR-28. Those answered so
+far are in the table with the others.
 
 1. Findings
 ================================================================================
@@ -133,3 +135,21 @@ marked *pending* is listed in signoff/pending under the key given.
        phase, are the fix to try.
      - *Built:* the sampler sweep bench (benches/sweep/run), run by hand
        because it takes 37 to 48 min a corner. *Pending:* key dr1-sweep.
+   * - DR-21
+     - The loop was released before power-up had settled: free-running at
+       tt the VCO ran 3.257 GHz at the release (90 ns) against 3.198 GHz
+       steady, with a 20 ns time constant, and the run took 2353 s of CPU
+       plus 178 s of band search.
+     - Degrades margin
+     - The loop run starts from presets (loop-preset-start.md): the slow
+       blocks from their operating point with each bias pin on its own
+       network, the control inputs at their source levels, the dividers'
+       clock bias at its running level, and vctrl and C1 where the ring
+       runs at 3.2 GHz. The counter is released once the ring's frequency
+       holds within 0.1 % over a 2 ns window, the reference starts 311 ps
+       after the first fb edge, and the run stops ten settled cycles later.
+       CI's run released at 8.0, 6.0 and 10.0 ns with the ring 0.02 to
+       0.06 % slow and took 720 s of CPU at tt, 1161 s at slow and 980 s at
+       fast.
+     - *Built:* the loop bench (bench loop) prints cpu_s, settle_ns,
+       release_ghz and release_drift_pct at every corner.

@@ -34,4 +34,18 @@ A run at tt with a 0.34 ns lag, before the lag went to 0.31 ns (`BENCH_RUNS=/tmp
 | Circuit time | 138.2 ns |
 | CPU | 834 s: 60.7 s power-up, 28.7 s to the first edge, 727.8 s loop, the rest start and preset runs |
 
-The first overshoot (+49 ps) falls inside the last ten cycles and sets the phase error, so the lag was cut to 0.31 ns, which keeps the start error above 300 ps. The settled error sits near the -31 ps static offset of DR-24.
+The first overshoot (+49 ps) falls inside the last ten cycles and sets the phase error, so the lag was cut to 0.31 ns, which keeps the start error above 300 ps.
+
+CI's `signoff run` of the committed bench (schematic, every corner) gave the figures below. They equal the hand runs of the same bench digit for digit, except for the CPU times.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Band, gain at vmid, vctrl preset | 8, 2.26 GHz/V, 0.604 V | 21, 1.31 GHz/V, 0.558 V | 1, 3.71 GHz/V, 0.623 V |
+| Release, frequency there | 8.0 ns, 3.19940 GHz | 6.0 ns, 3.19804 GHz | 10.0 ns, 3.19840 GHz |
+| Start error | -311.3 ps | -311.3 ps | -311.2 ps |
+| Settling, circuit time | 30 ns, 138.8 ns | 130 ns, 242.2 ns | 40 ns, 149.8 ns |
+| phase_error_ps, phase_offset_ps | 42.2, -11.7 | 49.5, -44.3 | 47.4, -5.6 |
+| cycles_per_ref | 32.007 | 31.999 | 32.020 |
+| CPU of the loop runs, of the ring runs | 720 s, 157 s | 1161 s, 207 s | 980 s, 186 s |
+
+The margins are thin. At tt and fast the last ten cycles hold the first overshoot (+40 and +47 ps), which is larger at fast, where the gain is highest. At slow the error swings to -51 ps at 137 ns and settles near -42 ps, creeping by about 1 ps a cycle, so the lock row is met there by 0.5 ps. That is the static offset of DR-24 (fb early, 31 ps at tt in the first loop) with the slow tail of the phase step on top, and it stays open with DR-24.
