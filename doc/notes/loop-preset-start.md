@@ -48,4 +48,4 @@ CI's `signoff run` of the committed bench (schematic, every corner) gave the fig
 | cycles_per_ref | 32.007 | 31.999 | 32.020 |
 | CPU of the loop runs, of the ring runs | 720 s, 157 s | 1161 s, 207 s | 980 s, 186 s |
 
-The margins are thin. At tt and fast the last ten cycles hold the first overshoot (+40 and +47 ps), which is larger at fast, where the gain is highest. At slow the error swings to -51 ps at 137 ns and settles near -42 ps, creeping by about 1 ps a cycle, so the lock row is met there by 0.5 ps. That is the static offset of DR-24 (fb early, 31 ps at tt in the first loop) with the slow tail of the phase step on top, and it stays open with DR-24.
+The margins are thin. At tt the last ten cycles hold the first overshoot (+40 ps). At fast, where the gain is highest, the overshoot reaches +88 ps, and the last ten cycles start on its way down at +47 ps. At slow the error swings to -51 ps at 137 ns and settles near -42 ps, creeping by about 1 ps a cycle, so the lock row is met there by 0.5 ps. That is the static offset of DR-24 (fb early, 31 ps at tt in the first loop) with the slow tail of the phase step on top, and it stays open with DR-24.
