@@ -153,3 +153,16 @@ marked *pending* is listed in signoff/pending under the key given.
        fast.
      - *Built:* the loop bench (bench loop) prints cpu_s, settle_ns,
        release_ghz and release_drift_pct at every corner.
+   * - DR-23
+     - From a 440 ps start the tt loop undershot to -176 ps, where a linear
+       model of the same loop gives -42 to -72 ps, and fb's period grew from
+       308 to 327 ps after the first up pulse.
+     - Degrades lock and the monitor
+     - Partly answered. Most of that undershoot was the frequency error at
+       the release (DR-21): from the preset start, which has none, the
+       undershoot after a 311 ps start is 40 ps at tt, 20 ps at slow and
+       88 ps at fast in CI's run. The ring's slow answer to a large vctrl
+       step, through the replica loop, is not mended yet.
+     - *Built:* the loop bench prints undershoot_ps and phase_offset_ps
+       (the mean of the last ten cycles) at every corner. *Pending:* the
+       ring's step response (key ring-fine-step).

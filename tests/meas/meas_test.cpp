@@ -74,6 +74,7 @@ struct Scenario {
     std::vector<double> errors;        // fb - ref at each reference edge
     double vco_frequency = 3.2e9;
     std::vector<bool> early_cycles;    // cycles with early high at mid-period
+    std::vector<bool> late_cycles;     // cycles with late high at mid-period
     double ref_duty = 0.3;             // unequal duties expose a falling-edge slip
     double fb_duty = 0.7;
 };
@@ -95,8 +96,9 @@ LoopSignals make_signals(const Scenario& scenario)
         signals.vco.push_back(0.3 * std::sin(2 * M_PI * scenario.vco_frequency * t + 0.4));
         std::size_t cycle = std::size_t(std::max(0.0, (t - first_edge)) / ref_period);
         bool early = cycle < scenario.early_cycles.size() && scenario.early_cycles[cycle];
+        bool late = cycle < scenario.late_cycles.size() && scenario.late_cycles[cycle];
         signals.early.push_back(early ? high : 0);
-        signals.late.push_back(0);
+        signals.late.push_back(late ? high : 0);
     }
     return signals;
 }
@@ -183,6 +185,35 @@ void test_window()
     scenario.early_cycles[2] = true;  // before the last ten, not counted
     LoopFigures figures = loop_figures(make_signals(scenario), LoopSettings{});
     expect(figures.window_cycles == 7, "window cycles: " + std::to_string(figures.window_cycles) + " against 7");
+
+    // late alone, then late and early on the same cycle
+    Scenario late;
+    late.errors.assign(15, -10e-12);
+    late.late_cycles.assign(15, false);
+    late.late_cycles[5] = late.late_cycles[11] = true;
+    late.early_cycles.assign(15, false);
+    late.early_cycles[11] = true;
+    figures = loop_figures(make_signals(late), LoopSettings{});
+    expect(figures.window_cycles == 8, "window cycles with late: " + std::to_string(figures.window_cycles) + " against 8");
+}
+
+void test_undershoot()
+{
+    // fb late at the start, then early by up to 37 ps; the 61 ps on the way
+    // down has the start's sign and is not an undershoot
+    Scenario late_start;
+    late_start.errors = {420e-12, 260e-12, 61e-12, -12e-12, -37e-12, -21e-12, -5e-12, 3e-12, 1e-12, -2e-12, 0.0, 1e-12};
+    expect_near(loop_figures(make_signals(late_start), LoopSettings{}).undershoot, 37e-12, 0.3e-12, "undershoot after a late start");
+
+    // the mirror image, with the largest excursion last
+    Scenario early_start;
+    early_start.errors = {-311e-12, -146e-12, 31e-12, 12e-12, 4e-12, -3e-12, 2e-12, 5e-12, 9e-12, 14e-12, 22e-12, 48e-12};
+    expect_near(loop_figures(make_signals(early_start), LoopSettings{}).undershoot, 48e-12, 0.3e-12, "undershoot after an early start");
+
+    // no crossing of zero
+    Scenario creeping;
+    creeping.errors = {-311e-12, -200e-12, -120e-12, -80e-12, -60e-12, -50e-12, -45e-12, -44e-12, -43e-12, -42e-12, -41e-12};
+    expect_near(loop_figures(make_signals(creeping), LoopSettings{}).undershoot, 0.0, 1e-15, "no undershoot without a crossing");
 }
 
 void test_bad_input()
@@ -235,6 +266,7 @@ int main()
     test_settling_with_late_miss();
     test_frequency();
     test_window();
+    test_undershoot();
     test_bad_input();
 
     if (failures) {

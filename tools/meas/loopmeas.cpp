@@ -58,6 +58,7 @@ int main(int argc, char** argv)
         std::printf("phase_error_ps = %.3f\n", figures.phase_error * 1e12);
         std::printf("phase_offset_ps = %.3f\n", figures.phase_offset * 1e12);
         std::printf("initial_error_ps = %.3f\n", figures.initial_error * 1e12);
+        std::printf("undershoot_ps = %.3f\n", figures.undershoot * 1e12);
         std::printf("cycles_per_ref = %.5f\n", figures.cycles_per_ref);
         std::printf("settle_ns = %.2f\n", figures.settle_time * 1e9);
         std::printf("settled = %d\n", figures.settled ? 1 : 0);

@@ -164,6 +164,9 @@ LoopFigures loop_figures(const LoopSignals& signals, const LoopSettings& setting
     LoopFigures figures;
     figures.compared_cycles = int(compared_ref.size());
     figures.initial_error = error.front();
+    double against = figures.initial_error < 0 ? 1.0 : -1.0;
+    for (double value : error)
+        figures.undershoot = std::max(figures.undershoot, against * value);
 
     // Last cycles
     std::size_t first = compared_ref.size() - wanted;

@@ -50,6 +50,7 @@ struct LoopFigures {
     double phase_error = 0;    // s, largest |fb - ref| over the last cycles
     double phase_offset = 0;   // s, mean fb - ref over the last cycles (fb late is positive)
     double initial_error = 0;  // s, fb - ref at the first reference edge with a feedback edge
+    double undershoot = 0;     // s, largest error past zero, against the sign of the initial error
     double cycles_per_ref = 0; // mean VCO period over mean reference period, last cycles
     double settle_time = 0;    // s, from the first compared edge until the error stays under the limit
     bool settled = false;      // the error is under the limit at the last compared edge
