@@ -161,8 +161,9 @@ marked *pending* is listed in signoff/pending under the key given.
      - Partly answered. Most of that undershoot was the frequency error at
        the release (DR-21): from the preset start, which has none, the
        undershoot after a 311 ps start is 40 ps at tt, 20 ps at slow and
-       88 ps at fast in CI's run. The ring's slow answer to a large vctrl
-       step, through the replica loop, is not mended yet.
+       88 ps at fast, read from the edge errors of CI's run. The ring's slow
+       answer to a large vctrl step, through the replica loop, is not
+       mended yet.
      - *Built:* the loop bench prints undershoot_ps and phase_offset_ps
        (the mean of the last ten cycles) at every corner. *Pending:* the
        ring's step response (key ring-fine-step).
