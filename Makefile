@@ -8,7 +8,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
 MEAS_SOURCES = tools/meas/waveform.cpp
 MEAS_HEADERS = tools/meas/waveform.hpp
 
-.PHONY: all tools tables test test-meas test-vco clean
+.PHONY: all tools tables test test-meas test-vco test-drift clean
 
 all: tools
 
@@ -44,7 +44,10 @@ test-meas: build/meas/meas_test build/bin/loopmeas
 test-vco:
 	benches/vco/test-summary
 
-test: test-meas test-vco
+test-drift:
+	benches/drift/test-drift
+
+test: test-meas test-vco test-drift
 
 clean:
 	rm -rf build
