@@ -135,6 +135,31 @@ marked *pending* is listed in signoff/pending under the key given.
        phase, are the fix to try.
      - *Built:* the sampler sweep bench (benches/sweep/run), run by hand
        because it takes 37 to 48 min a corner. *Pending:* key dr1-sweep.
+   * - DR-14
+     - The VCO bench had no operating point at fast, band 12, vctrl
+       0.63 V: the idle sampler and div2 give the deck no dc solution, and
+       the loop's band search stopped on that failure, so the loop never ran
+       at fast.
+     - Blocks the fast corner
+     - The VCO bench takes its dc tail currents without the loads, with
+       rshunt and a nodeset retry (vco-dc-operating-points.md). The loop's
+       band search runs the nearest band not yet tried when a ring run
+       fails, and the next band out when a neighbour fails.
+     - *Built:* the VCO and loop benches at fast in CI's run. The band
+       search's handling of a failed ring run was tried with a stand-in
+       that fails at chosen bands, not with a real failure.
+   * - DR-20
+     - Reading early in place of late in the window figure still passed
+       meas_test, the VCO summary test was not in make test, the drift
+       margin had no test, and .ci/run stopped without a message on an
+       empty pending list or a failed apt install.
+     - Weakens sign-off
+     - A late case in meas_test (a cycle with late alone, and one with
+       both), benches/vco/test-summary and benches/drift/test-drift in make
+       test (the drift bench's search and margin now live in
+       benches/drift/search.awk and figures.awk), a pending check that
+       accepts an empty list, and the apt log printed on failure.
+     - *Built:* make test, and .ci/run on a fresh clone.
    * - DR-21
      - The loop was released before power-up had settled: free-running at
        tt the VCO ran 3.257 GHz at the release (90 ns) against 3.198 GHz
