@@ -135,6 +135,17 @@ marked *pending* is listed in signoff/pending under the key given.
        phase, are the fix to try.
      - *Built:* the sampler sweep bench (benches/sweep/run), run by hand
        because it takes 37 to 48 min a corner. *Pending:* key dr1-sweep.
+   * - DR-11
+     - The code wraps every 32 VCO cycles, so one count per reference cycle
+       reads 6.4 GHz as 3.2 GHz. A fast part whose lowest band is 2.4 GHz
+       tries bands 64, 96 and 80 and ends near band 80 (6.4 GHz) without
+       band_failed.
+     - Blocks lock
+     - The band search accumulates the unsigned phase advance between
+       successive reference edges, rising and falling, which is unambiguous
+       below 6.4 GHz, climbs from band 0 in steps of 16 and then refines by
+       binary search.
+     - *Pending:* the logic bench case with that tuning curve (key logic).
    * - DR-14
      - The VCO bench had no operating point at fast, band 12, vctrl
        0.63 V: the idle sampler and div2 give the deck no dc solution, and
@@ -192,3 +203,15 @@ marked *pending* is listed in signoff/pending under the key given.
      - *Built:* the loop bench prints undershoot_ps and phase_offset_ps
        (the mean of the last ten cycles) at every corner. *Pending:* the
        ring's step response (key ring-fine-step).
+   * - DR-26
+     - The monitor's 12-code step leaves the lock window for up to 15
+       cycles at the low-bandwidth settings (icp 2, rz 0 and 0.6 GHz/V: fb
+       still 4.5 codes late at 150 ns), so a loss of lock judged on the
+       window would restart the band search in the middle of a reading.
+     - Blocks the monitor grid
+     - A loss of lock that restarts the search is judged on the count
+       criterion alone, and the window criterion is masked from a step
+       until its reading ends.
+     - *Pending:* the logic bench case with a step at icp 2, rz 0 and
+       0.6 GHz/V, which must end with the band unchanged and the reading
+       complete (key logic).
