@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdio>
 #include <functional>
+#include <map>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -73,8 +74,10 @@ double clock_level(double t, const std::vector<double>& rises, double high_time)
 struct Scenario {
     std::vector<double> errors;        // fb - ref at each reference edge
     double vco_frequency = 3.2e9;
-    std::vector<bool> early_cycles;    // cycles with early high at mid-period
-    std::vector<bool> late_cycles;     // cycles with late high at mid-period
+    std::vector<bool> early_cycles;    // cycles with early high while ref is high
+    std::vector<bool> late_cycles;     // cycles with late high while ref is high
+    std::map<std::size_t, double> early_held;  // level held in a cycle, in place of the flag
+    std::map<std::size_t, double> late_held;
     double ref_duty = 0.3;             // unequal duties expose a falling-edge slip
     double fb_duty = 0.7;
 };
@@ -94,11 +97,20 @@ LoopSignals make_signals(const Scenario& scenario)
         signals.ref.push_back(clock_level(t, ref_rises, scenario.ref_duty * ref_period));
         signals.fb.push_back(clock_level(t, fb_rises, scenario.fb_duty * ref_period));
         signals.vco.push_back(0.3 * std::sin(2 * M_PI * scenario.vco_frequency * t + 0.4));
-        std::size_t cycle = std::size_t(std::max(0.0, (t - first_edge)) / ref_period);
-        bool early = cycle < scenario.early_cycles.size() && scenario.early_cycles[cycle];
-        bool late = cycle < scenario.late_cycles.size() && scenario.late_cycles[cycle];
-        signals.early.push_back(early ? high : 0);
-        signals.late.push_back(late ? high : 0);
+        // The detector holds its sample while ref is high and tracks, here the
+        // opposite level, while ref is low, so a reading in the wrong half fails.
+        double since = std::max(0.0, t - first_edge);
+        std::size_t cycle = std::size_t(since / ref_period);
+        bool holding = since - cycle * ref_period < scenario.ref_duty * ref_period;
+        auto detector = [&](const std::vector<bool>& flags, const std::map<std::size_t, double>& held) {
+            auto found = held.find(cycle);
+            if (found != held.end())
+                return holding ? found->second : high - found->second;
+            bool set = cycle < flags.size() && flags[cycle];
+            return set == holding ? high : 0.0;
+        };
+        signals.early.push_back(detector(scenario.early_cycles, scenario.early_held));
+        signals.late.push_back(detector(scenario.late_cycles, scenario.late_held));
     }
     return signals;
 }
@@ -185,16 +197,49 @@ void test_window()
     scenario.early_cycles[2] = true;  // before the last ten, not counted
     LoopFigures figures = loop_figures(make_signals(scenario), LoopSettings{});
     expect(figures.window_cycles == 7, "window cycles: " + std::to_string(figures.window_cycles) + " against 7");
+    expect(figures.early_cycles == 3, "early cycles: " + std::to_string(figures.early_cycles) + " against 3");
+    expect(figures.late_cycles == 0, "late cycles: " + std::to_string(figures.late_cycles) + " against 0");
+    expect(figures.undefined_cycles == 0, "no undefined cycles");
 
-    // late alone, then late and early on the same cycle
+    // late alone, then late and early on the same cycle; unequal counts catch
+    // early and late swapped
     Scenario late;
     late.errors.assign(15, -10e-12);
     late.late_cycles.assign(15, false);
-    late.late_cycles[5] = late.late_cycles[11] = true;
+    late.late_cycles[5] = late.late_cycles[11] = late.late_cycles[13] = true;
     late.early_cycles.assign(15, false);
     late.early_cycles[11] = true;
     figures = loop_figures(make_signals(late), LoopSettings{});
-    expect(figures.window_cycles == 8, "window cycles with late: " + std::to_string(figures.window_cycles) + " against 8");
+    expect(figures.window_cycles == 7, "window cycles with late: " + std::to_string(figures.window_cycles) + " against 7");
+    expect(figures.late_cycles == 3, "late cycles: " + std::to_string(figures.late_cycles) + " against 3");
+    expect(figures.early_cycles == 1, "early cycles with late: " + std::to_string(figures.early_cycles) + " against 1");
+}
+
+void test_window_levels()
+{
+    // Levels between 20 and 80 % of vdd are neither low nor high: 0.6 V and
+    // 0.3 V are undefined, 0.2 V is low, 1.0 and 1.1 V are high (vdd 1.2 V)
+    Scenario scenario;
+    scenario.errors.assign(15, 10e-12);
+    scenario.early_held = {{6, 0.6}, {8, 0.2}, {12, 1.0}};
+    scenario.late_held = {{9, 0.3}, {10, 1.1}};
+    LoopFigures figures = loop_figures(make_signals(scenario), LoopSettings{});
+    expect(figures.undefined_cycles == 2, "undefined cycles: " + std::to_string(figures.undefined_cycles) + " against 2");
+    expect(figures.window_cycles == 6, "window cycles with mid-rail levels: " + std::to_string(figures.window_cycles) + " against 6");
+    expect(figures.early_cycles == 1, "early cycles with mid-rail levels: " + std::to_string(figures.early_cycles) + " against 1");
+    expect(figures.late_cycles == 1, "late cycles with mid-rail levels: " + std::to_string(figures.late_cycles) + " against 1");
+
+    // every level scaled to a 1.5 V supply gives the same answer, which a
+    // fixed 1.2 V supply would not (0.25 V is low at 1.5 V, not at 1.2 V)
+    LoopSettings wider;
+    wider.logic_threshold = 0.75;
+    LoopSignals signals = make_signals(scenario);
+    for (auto* column : {&signals.ref, &signals.fb, &signals.early, &signals.late})
+        for (double& value : *column)
+            value *= 1.25;
+    figures = loop_figures(signals, wider);
+    expect(figures.undefined_cycles == 2, "undefined cycles at 1.5 V: " + std::to_string(figures.undefined_cycles) + " against 2");
+    expect(figures.window_cycles == 6, "window cycles at 1.5 V: " + std::to_string(figures.window_cycles) + " against 6");
 }
 
 void test_undershoot()
@@ -266,6 +311,7 @@ int main()
     test_settling_with_late_miss();
     test_frequency();
     test_window();
+    test_window_levels();
     test_undershoot();
     test_bad_input();
 

@@ -13,7 +13,8 @@ namespace {
 int usage()
 {
     std::cerr << "usage: loopmeas TRACE [--threshold VOLTS] [--cycles N]\n"
-                 "TRACE holds the columns time ref fb vco, and early late if the detector is traced\n";
+                 "TRACE holds the columns time ref fb vco, and early late if the detector is traced\n"
+                 "The threshold is half of vdd; early and late between 20 and 80 % of vdd are undefined\n";
     return 2;
 }
 
@@ -63,8 +64,12 @@ int main(int argc, char** argv)
         std::printf("settle_ns = %.2f\n", figures.settle_time * 1e9);
         std::printf("settled = %d\n", figures.settled ? 1 : 0);
         std::printf("compared_cycles = %d\n", figures.compared_cycles);
-        if (traced)
+        if (traced) {
             std::printf("window_cycles = %d\n", figures.window_cycles);
+            std::printf("early_cycles = %d\n", figures.early_cycles);
+            std::printf("late_cycles = %d\n", figures.late_cycles);
+            std::printf("window_undefined = %d\n", figures.undefined_cycles);
+        }
     } catch (const InputError& error) {
         std::cerr << "loopmeas: " << error.what() << "\n";
         return 1;

@@ -130,6 +130,17 @@ double mean_spacing(const std::vector<double>& edges)
     return (edges.back() - edges.front()) / double(edges.size() - 1);
 }
 
+enum class Level { low, high, undefined };
+
+Level level(double value, double vdd, const LoopSettings& settings)
+{
+    if (value < settings.low_share * vdd)
+        return Level::low;
+    if (value > settings.high_share * vdd)
+        return Level::high;
+    return Level::undefined;
+}
+
 }  // namespace
 
 LoopFigures loop_figures(const LoopSignals& signals, const LoopSettings& settings)
@@ -198,15 +209,25 @@ LoopFigures loop_figures(const LoopSignals& signals, const LoopSettings& setting
     double ref_span_period = (span_end - span_start) / double(wanted - 1);
     figures.cycles_per_ref = ref_span_period / mean_spacing(vco_span);
 
-    // Lock window, read half a period after each edge
+    // Lock window, read in the middle of the half in which the detector holds
+    // its sample: from each rising reference edge to the falling one after it
     if (!signals.early.empty()) {
+        auto ref_falls = crossings(time, signals.ref, settings.logic_threshold, Edge::falling);
+        double vdd = 2 * settings.logic_threshold;
         for (std::size_t k = first; k < compared_ref.size(); ++k) {
-            double instant = compared_ref[k] + ref_period / 2;
-            if (instant > time.back())
+            auto fall = std::upper_bound(ref_falls.begin(), ref_falls.end(), compared_ref[k]);
+            if (fall == ref_falls.end() || *fall - compared_ref[k] > ref_period)
                 throw InputError("the trace ends before the window detector of the last cycle can be read");
-            bool early = value_at(time, signals.early, instant) > settings.logic_threshold;
-            bool late = value_at(time, signals.late, instant) > settings.logic_threshold;
-            figures.window_cycles += !early && !late;
+            double instant = (compared_ref[k] + *fall) / 2;
+            Level early = level(value_at(time, signals.early, instant), vdd, settings);
+            Level late = level(value_at(time, signals.late, instant), vdd, settings);
+            if (early == Level::undefined || late == Level::undefined) {
+                ++figures.undefined_cycles;
+                continue;
+            }
+            figures.early_cycles += early == Level::high;
+            figures.late_cycles += late == Level::high;
+            figures.window_cycles += early == Level::low && late == Level::low;
         }
     }
     return figures;

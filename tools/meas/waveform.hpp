@@ -42,6 +42,8 @@ double value_at(const std::vector<double>& time, const std::vector<double>& valu
 
 struct LoopSettings {
     double logic_threshold = 0.6;  // V, half of vdd
+    double low_share = 0.2;        // of vdd: a detector output below is low
+    double high_share = 0.8;       // of vdd: a detector output above is high
     double settle_limit = 50e-12;  // s
     int last_cycles = 10;          // reference cycles judged at the end
 };
@@ -55,6 +57,9 @@ struct LoopFigures {
     double settle_time = 0;    // s, from the first compared edge until the error stays under the limit
     bool settled = false;      // the error is under the limit at the last compared edge
     int window_cycles = 0;     // last cycles with early and late both low
+    int early_cycles = 0;      // last cycles with early high
+    int late_cycles = 0;       // last cycles with late high
+    int undefined_cycles = 0;  // last cycles with early or late between low and high
     int compared_cycles = 0;
 };
 
