@@ -29,15 +29,15 @@ xup       up_node   pbias vdd       vdd sg13_lv_pmos w=32u l=0.5u ng=4 m=4 as=8.
 xup_on    vctrl     upb   up_node   vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=4 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 12 um: small drop, keeps xup saturated at vctrl 0.9 V
 xup_off   dump      up    up_node   vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=4 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches xup_on
 xdown     down_node nbias vss       vss sg13_lv_nmos w=2u l=0.13u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ down source, 16 uA/um (gm/ID 11); L 0.13 keeps nbias near 0.58 V, inside the amplifier's output range
-xdown_on  vctrl     dn    down_node vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 20 um: its gate load evens the clock-to-output delay of up and dn (lock point within 5 ps of zero at every corner)
-xdown_off dump      dnb   down_node vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ matches xdown_on
+xdown_on  vctrl     dn    down_node vss sg13_lv_nmos w=3u l=0.13u ng=1 m=4 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 12 um, as wide as xup_on, so the pfd's two switch drivers see equal gate loads
+xdown_off dump      dnb   down_node vss sg13_lv_nmos w=3u l=0.13u ng=1 m=4 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches xdown_on
 
 * ------------------------------------------------------------------------------
 * Replica, one quarter of the output branch, switches held on
 * ------------------------------------------------------------------------------
 xreplica_up   replica_up   pbias vdd          vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ quarter of xup
 xreplica_upsw replica      vss   replica_up   vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ quarter of xup_on, gives the same drain voltage
-xreplica_dnsw replica      vdd   replica_down vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ quarter of xdown_on
+xreplica_dnsw replica      vdd   replica_down vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ quarter of xdown_on
 xreplica_down replica_down nbias vss          vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ quarter of xdown
 
 * ------------------------------------------------------------------------------
