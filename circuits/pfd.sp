@@ -20,26 +20,26 @@ xcomp_p   comp qt   vdd  vdd sg13_lv_pmos w=3u    l=0.13u ng=1 as=1.02p ad=1.02p
 
 .subckt pfd ref fb hold up upb dn dnb vdd vss
 * floorplan: two flip-flops in one 26 x 4 um row, tie cell and reset gate
-* between them, the switch drivers at the east end next to the pump
+* between them, clock buffers at the west end, switch drivers at the east end
+* next to the pump
 
 * ------------------------------------------------------------------------------
 * Flip-flops and reset
 * ------------------------------------------------------------------------------
 * The reset gate and the flip-flop's own reset-to-output path already give
 * about 0.45 ns of up and dn overlap in lock at tt, so no delay cell is added.
-xtie   one     vdd vss                          sg13g2_tiehi $ D held high through a tie cell
-xref   ref_clk ref     vdd vss                  sg13g2_buf_1 $ equal clock edges for both flip-flops: fb arrives with slower edges than ref
-xfb    fb_clk  fb      vdd vss                  sg13g2_buf_1 $ as xref
-xup    up_q    up_qn ref_clk one  reset_b vdd vss sg13g2_dfrbp_1 $ Q_N is left open: it leads Q by one inverter
-xdn    dn_q    dn_qn fb_clk  one  reset_b vdd vss sg13g2_dfrbp_1 $ as xup
-xreset reset_b up_q  dn_q  hold vdd   vss     sg13g2_a21oi_1 $ reset when up and dn are both high, or while hold is high
+xtie   one     vdd   vss                           sg13g2_tiehi   $ D held high through a tie cell
+xref   ref_clk ref   vdd     vss                   sg13g2_buf_1   $ equal clock edges for both flip-flops: fb arrives with slower edges than ref
+xfb    fb_clk  fb    vdd     vss                   sg13g2_buf_1   $ as xref
+xup    up_q    up_qn ref_clk one  reset_b vdd vss  sg13g2_dfrbp_1 $ Q_N is left open: it leads Q by one inverter
+xdn    dn_q    dn_qn fb_clk  one  reset_b vdd vss  sg13g2_dfrbp_1 $ as xup
+xreset reset_b up_q  dn_q    hold vdd     vss      sg13g2_a21oi_1 $ reset when up and dn are both high, or while hold is high
 
 * ------------------------------------------------------------------------------
 * Switch drivers
 * ------------------------------------------------------------------------------
 * Both switch pairs are driven from Q alone, so the on switches of up and dn
 * and the two halves of each pair change together.
-
 xup_drv up_q up upb vdd vss pfd_driver
 xdn_drv dn_q dn dnb vdd vss pfd_driver
 

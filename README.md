@@ -42,11 +42,12 @@ yet, and every part not built yet, is listed in signoff/pending.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
-| Loop phase error, last ten cycles | 42.2 ps tt, 49.5 ps slow, 47.4 ps fast | at most 50 ps | CI's `signoff run`, bench loop | schematic |
-| VCO cycles per reference cycle | 32.007 tt, 31.999 slow, 32.020 fast | 31.97 to 32.03 | CI's `signoff run`, bench loop | schematic |
-| Loop start error, undershoot and settling | fb 311 ps early at the start; largest undershoot 39.8 ps tt, 20.3 ps slow, 87.9 ps fast; within 50 ps from 30 ns tt, 130 ns slow, 40 ns fast; 10 of 10 cycles in the lock window | at least 300 ps at the start | CI's `signoff run`, bench loop | schematic |
-| Settled phase offset, mean of the last ten cycles | -11.7 ps tt, -44.3 ps slow, -5.6 ps fast (fb early) | at most 25 ps planned (DR-24) | CI's `signoff run`, bench loop | schematic |
-| Loop run CPU and circuit time | 756 s tt (139 ns), 1141 s slow (242 ns), 1006 s fast (150 ns), plus 151 to 203 s of ring runs | 15 min aimed at, tt | CI's `signoff run`, bench loop | schematic |
+| Loop phase error, last ten cycles | 29.6 ps tt, 47.0 ps slow, 27.9 ps fast | at most 50 ps | hand runs `benches/loop/run C` after the matched pfd switch drivers | schematic |
+| VCO cycles per reference cycle | 32.012 tt, 32.020 slow, 31.998 fast | 31.97 to 32.03 | hand runs `benches/loop/run C` after the matched pfd switch drivers | schematic |
+| Loop start error, undershoot and settling | fb 311 ps early at the start; largest undershoot 65.6 ps tt, 58.3 ps slow, 99.8 ps fast; within 50 ps from 60 ns tt, 70 ns slow, 50 ns fast; 10 of 10 cycles in the lock window, none undefined | at least 300 ps at the start | hand runs `benches/loop/run C` after the matched pfd switch drivers | schematic |
+| Settled phase offset, mean of the last ten cycles | -6.4 ps tt, -2.9 ps slow, -2.9 ps fast (fb early) | -25 to +25 ps | hand runs `benches/loop/run C` after the matched pfd switch drivers | schematic |
+| Loop run CPU and circuit time | 534 s tt (169 ns), 724 s slow (182 ns), 686 s fast (160 ns), plus 83 to 133 s of ring runs, with up to ten other runs on the machine | 15 min aimed at, tt | hand runs `benches/loop/run C` after the matched pfd switch drivers | schematic |
+| Pump lock offset into the filter with the loop's ref and fb edges | +3.7 ps tt, -2.6 ps slow, +7.6 ps fast | | `signoff sim signoff/pewter.toml offset --corner C` | schematic |
 | Loop band, gain at vmid, vctrl preset | band 8 tt (3.191 GHz at vmid, 2.26 GHz/V, 0.604 V), 21 slow (3.216 GHz, 1.31 GHz/V, 0.558 V), 1 fast (3.226 GHz, 3.71 GHz/V, 0.623 V) | | ring runs of the loop bench in CI | schematic |
 | Lowest band, lowest frequency | 2.471 GHz tt, 2.251 GHz slow, 2.746 GHz fast | at most 3.0 GHz | `signoff sim signoff/pewter.toml vco --corner C` | schematic |
 | Highest band, highest frequency | 8.149 GHz tt, 6.972 GHz slow, 10.164 GHz fast | at least 3.4 GHz | same runs | schematic |
@@ -92,7 +93,7 @@ The sources are laid out as the table below shows.
 | Folder | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit per block, and the top level pll.sp |
-| benches/ | Block testbenches, the VCO, loop, hold, sweep and drift benches, and the behavioural stand-ins used to close the first loop |
+| benches/ | Block testbenches, the VCO, loop, offset, hold, sweep and drift benches, and the behavioural stand-ins used to close the first loop |
 | tools/ | Loop measurement code (C++17), the code decoder around the Verilated code assembly, and the sizing table generator |
 | rtl/ | SystemVerilog logic (the sampler's code assembly so far) |
 | tests/ | Tests of the measurement code and the code assembly |
