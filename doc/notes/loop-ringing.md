@@ -11,7 +11,7 @@ The findings are listed in the table below, largest first. Phase figures are VCO
 
 | Cause | Evidence | Size | Where |
 |---|---|---|---|
-| The ring runs faster in the closed loop than free-running at the same vctrl | Over the last 40 ns of both tt runs the ring ran 4.7 and 4.9 MHz faster than the free-running ring at the same mean vctrl (2.26 GHz/V). From the second loop cycle on it gained 11 to 25 ps a cycle on what the static curve gives for its vctrl | C1 must settle about 2 mV below the preset, which takes the zero's 320 ns and leaves a tail of -20 to -40 ps | ring and vtoi, or coupling of the loop's clocks into them, not found |
+| The ring runs faster in the closed loop than free-running at the same vctrl | Over the last 40 ns of both tt runs the ring ran 4.7 and 4.9 MHz faster than the free-running ring at the same mean vctrl (2.26 GHz/V). From the second loop cycle on it gained 11 to 18 ps a cycle on what the static curve gives for its vctrl | C1 must settle about 2 mV below the preset, which takes the zero's 320 ns and leaves a tail of -20 to -40 ps | ring and vtoi, or coupling of the loop's clocks into them, not found |
 | The free-running ring creeps | With vctrl held at 0.60417 V the ring went from 3.19990 GHz (8 to 14 ns) to 3.20236 GHz (116 to 122 ns), still rising by about 0.1 MHz in 6 ns at the end. The npn self-heating nodes of the ring settled within 30 ns and do not explain it | 2.5 MHz over the run, a further 1 mV for C1 | ring and its bias |
 | The first fb edge after the counter's reset is late | In both tt runs the first fb edge came 926 ps after the third VCO edge before it, every later edge 888 to 893 ps. The loop sees -311 ps at its first edge and a further -33 to -35 ps at its second | -35 ps step at the second edge | counter and the bench's start |
 | The ring answers a fast vctrl step slowly | In the first cycle after the 311 ps dn pulse the VCO lost 85.5 ps where its vctrl and the static curve give 110.5 ps (ring-fine-step-response.md) | about 25 ps short in the first cycle | ring (replica loop) |
@@ -23,7 +23,7 @@ The filter itself behaves as its model. Cycle by cycle the charge through the ze
 With the first-edge lag, the 4.8 MHz step at the loop's start and the 2.5 MHz creep added, the linear model gives -311, -205, -69, 0, +13, -1, -17, -26, -29, -28, -26, -25 and -25 ps for the first tt run. The tail now matches the transistor run within about 13 ps. The first cycles still correct more slowly in the transistor run and its overshoot is larger (+40 against +13 ps), which fits the ring's slow answer to fast steps, not modelled here. No disturbance of the size of the tail lies in the pfd, pump or filter.
 
 ## Fix
-The pump and pfd part is fixed with the matched switch drivers (pump-lock-offset.md). With them the tt run gave -311, -250, -104, +14, +66, +61, +30, -2, -21, -24, -19, -11 ps and then within 6 ps of -4 ps, a settled offset of -6.4 ps and 29.6 ps over the last ten cycles. The overshoot is larger (+66 ps against +40 ps) because the -12 ps offset no longer pulls it down, and the tail is smaller because the offset no longer adds to it.
+The pump and pfd part is fixed with the matched switch drivers (pump-lock-offset.md). With them the tt run gave -311, -250, -104, +14, +66, +61, +30, -2, -21, -24, -19, -11 ps and then within 6 ps of -4 ps, a settled offset of -6.4 ps and 29.6 ps over the last ten cycles. The overshoot is larger (+66 ps against +40 ps) because the -12 ps offset no longer pulls it down, and the tail is smaller because the offset no longer adds to it. At slow (band 21, 1.31 GHz/V) the second edge still read -314.8 ps, so the first cycle there corrected nothing that the pfd could see. That run saved no inner nodes and was not analysed further.
 
 Three changes outside these blocks are proposed and were not made.
 
