@@ -20,14 +20,14 @@ xsw0   pbias icp0  bit0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 xsw1   pbias icp1  bit1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bit switch, width follows its bit current
 xsw2   pbias icp2  bit2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ bit switch, width follows its bit current
 xsw3   pbias icp3  bit3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ bit switch, width follows its bit current
-xpbias pbias pbias vdd  vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ up reference diode, 1 uA/um at icp 4 (gm/ID 14)
+xpbias pbias pbias vdd  vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ up reference diode, 0.49 uA/um at icp 4 and 1.6 at icp 15 (gm/ID 18 and 12)
 
 * ------------------------------------------------------------------------------
 * Output sources and steering switches
 * ------------------------------------------------------------------------------
-xup       up_node   pbias vdd       vdd sg13_lv_pmos w=32u l=0.5u ng=4 m=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ up source, 4 x diode: 125 uA at icp 4, gm/ID 14, vdsat 0.15 V
-xup_on    vctrl     upb   up_node   vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=4 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 12 um: small drop, keeps xup saturated at vctrl 0.9 V
-xup_off   dump      up    up_node   vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=4 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches xup_on
+xup       up_node   pbias vdd       vdd sg13_lv_pmos w=64u l=0.5u ng=8 m=4 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ up source, 4 x diode: vdsat 0.16 V at icp 15 (gm/ID 12), inside the 0.18 V left at vctrl 0.9 V at the slow corner
+xup_on    vctrl     upb   up_node   vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=4 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 24 um: 60 mV at icp 15 and vctrl 0.9 V at the slow corner
+xup_off   dump      up    up_node   vdd sg13_lv_pmos w=6u l=0.13u ng=1 m=4 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matches xup_on
 xdown     down_node nbias vss       vss sg13_lv_nmos w=2u l=0.13u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ down source, 16 uA/um (gm/ID 11); L 0.13 keeps nbias near 0.58 V, inside the amplifier's output range
 xdown_on  vctrl     dn    down_node vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 20 um: its gate load evens the clock-to-output delay of up and dn (lock point within 5 ps of zero at every corner)
 xdown_off dump      dnb   down_node vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ matches xdown_on
@@ -35,8 +35,8 @@ xdown_off dump      dnb   down_node vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4 as=1.
 * ------------------------------------------------------------------------------
 * Replica, one quarter of the output branch, switches held on
 * ------------------------------------------------------------------------------
-xreplica_up   replica_up   pbias vdd          vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ quarter of xup
-xreplica_upsw replica      vss   replica_up   vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ quarter of xup_on, gives the same drain voltage
+xreplica_up   replica_up   pbias vdd          vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ quarter of xup
+xreplica_upsw replica      vss   replica_up   vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ quarter of xup_on, gives the same drain voltage
 xreplica_dnsw replica      vdd   replica_down vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ quarter of xdown_on
 xreplica_down replica_down nbias vss          vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ quarter of xdown
 
@@ -53,7 +53,7 @@ xamp_p1  amp_pload replica   amp_ptail amp_ptail sg13_lv_pmos w=4u l=0.26u ng=1 
 xamp_p2  nbias     vctrl     amp_ptail amp_ptail sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xamp_p1
 xamp_pl1 amp_pload amp_pload vss       vss       sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror load, gm/ID 11
 xamp_pl2 nbias     amp_pload vss       vss       sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xamp_pl1
-xamp_pt  amp_ptail pbias     vdd       vdd       sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ tail, half a unit of xpbias: 16 uA at icp 4, scales with the pump
+xamp_pt  amp_ptail pbias     vdd       vdd       sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ tail, half a unit of xpbias: 16 uA at icp 4, scales with the pump
 xamp_rz  nbias     comp      vss                 rppd w=1u l=12u b=0 $ 3.2 kOhm, near 1/gm of xreplica_down, cancels the Miller zero
 xamp_cc  comp      replica                       cap_cmim w=25.8u l=25.8u $ 1 pF Miller cap: a 50 mV vctrl step settles in under 50 ns without ringing
 
@@ -68,7 +68,7 @@ xbuf_nt  buf_ntail iref      vss       vss       sg13_lv_nmos w=0.5u l=0.5u ng=1
 xbuf_p1  vss       vctrl     buf_ptail buf_ptail sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ PMOS pair, drain to ground
 xbuf_p2  dump      dump      buf_ptail buf_ptail sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xbuf_p1
 xbuf_pl  dump      amp_pload vss       vss       sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink borrowed from the replica amplifier's mirror, equal tails
-xbuf_pt  buf_ptail pbias     vdd       vdd       sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ tail, as xamp_pt
+xbuf_pt  buf_ptail pbias     vdd       vdd       sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ tail, as xamp_pt
 xbuf_cap dump      vss                           cap_cmim w=18u l=18u $ 0.5 pF holds dump through a pulse
 
 * ------------------------------------------------------------------------------
