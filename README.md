@@ -55,6 +55,9 @@ yet, and every part not built yet, is listed in signoff/pending.
 | VCO gain at the VCO bench's loop band (nearest 3.2 GHz at 0.60 V), mean slope from 0.30 to 0.90 V | 1.04 GHz/V tt (band 8), 0.80 GHz/V slow (band 19), 1.38 GHz/V fast (band 2); the slope at vmid is steeper, 2.26 GHz/V at tt from band 8 at 0.60 and 0.63 V (the loop bench's ring runs), and the VCO bench does not print it yet | 0.6 to 1.5 GHz/V planned | same runs; the slope at vmid from the loop bench in CI | schematic |
 | VCO bench CPU | 249 s tt, 415 s slow, 670 s fast alone; 360 s, 471 s and 736 s in CI beside the other benches | about 10 min | same runs, and CI's `signoff run` | schematic |
 | Hold: vctrl excursion over 8 us | 0.026 mV tt, 0.100 mV slow, 0.030 mV fast | at most 10 mV | `signoff sim signoff/pewter.toml hold --corner C` | schematic |
+| Pump up against down current, largest over vctrl 0.30, 0.60 and 0.90 V at icp 4 and 15 | 1.46 % tt, 2.01 % slow, 1.35 % fast, each at icp 15 and 0.30 V | at most 2 % | `benches/pump/run C` | schematic |
+| Reference spur in lock with the ring's gain at the loop band, worse of icp 4 and 15 | -57.7 dBc tt, -55.4 dBc slow, -60.0 dBc fast, each at icp 15 | at most -33 dBc | same runs | schematic |
+| Pump bench CPU | pump deck 76 s tt, 101 s slow, 101 s fast, plus 74 s, 108 s and 115 s of ring runs | about 3 min plus the ring runs | same runs, tt under `signoff sim signoff/pewter.toml pump --corner tt` | schematic |
 | Bias outputs | 51.0 uA each | 50 uA nominal | benches/bias.sp, tt | schematic |
 | Temperature drift margin | -2.11 % tt, +5.27 % slow, -14.5 % fast | at least 0 | CI's `signoff run`, bench drift | schematic |
 | Sampler sweep, largest code step | 12 codes tt, 7 codes fast | at most 1 | `benches/sweep/run C` | schematic |
