@@ -17,7 +17,7 @@ Three changes were made.
 
 - Both switch pairs take their gates from Q. Each flip-flop's Q drives a driver (pfd_driver) that splits it into an inverter and an always-on transmission gate of the same delay, and each switch gate has its own final inverter. Q_N is left open.
 - ref and fb each reach the flip-flop clock through a kit buf_1, so both flip-flops see equal clock edges.
-- The NMOS steering switches and their replica are 12 um (3 um, m = 4) again, as wide as the PMOS switches, so the two drivers carry equal loads. The up and down currents are unchanged (0.78 %, 0.07 % and -0.22 % apart at 0.3, 0.6 and 0.9 V, icp 4, benches/pump.sp at tt).
+- The NMOS steering switches and their replica are as wide as the PMOS switches, so the two drivers carry equal loads. That was 12 um (3 um, m = 4) when the figures below were taken. The up source's headroom fix (pump-up-headroom.md) then doubled the PMOS switches, and the NMOS switches went to 24 um with them. The up and down currents are unchanged (0.78 %, 0.07 % and -0.22 % apart at 0.3, 0.6 and 0.9 V, icp 4, benches/pump.sp at tt).
 
 The offset bench then gives the figures in the table below (schematic, `signoff sim signoff/pewter.toml offset --corner C`). Before the change on_skew_ps was 78 ps and off_skew_ps 39 ps at tt.
 
@@ -42,3 +42,5 @@ The loop bench after the change gives the figures below (hand runs of `benches/l
 The undershoot grew because the old offset, fb early, used to pull the first overshoot down (loop-ringing.md).
 
 With the switches changing nearly together, the doublet on vctrl in lock is smaller. The pump bench reads the 100 MHz part of the vctrl ripple as 0.42 mV at tt against 0.72 mV before, a spur estimate of -50.0 dBc at 1.5 GHz/V against -45.3 dBc. The same bench now puts its own lock point at +12.4 ps at tt, because its equal 40 ps edges are not the loop's. In the loop run at tt the dump node stays within 6 mV of vctrl in lock, against 18 mV before.
+
+The spur in lock, with the ring's own gain, is in pump-spur-in-lock.md.
