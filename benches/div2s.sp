@@ -55,11 +55,15 @@ vsw   swallow_source 0 pwl(0 0 24.3n 0 24.35n {vdd} 44.3n {vdd} 44.35n 0 64.3n 0
 xbuf  swallow swallow_source vdd 0 sg13g2_buf_1
 
 * ==============================================================================
-* Divider and its loads: two sampler latches on d2, the counter on ck4
+* Divider and its loads: two sampler latches each on d2 and d2m, the counter on ck4
 * ==============================================================================
-xdut      d1p d1n swallow d2p d2n ck4 ibias vdiv vdivl 0 div2s
+xdut      d1p d1n swallow d2p d2n d2mp d2mn ck4 ibias vdiv vdivl 0 div2s
 xsamp1    d2p d2n vdd25 0 sampler_input
 xsamp2    d2p d2n vdd25 0 sampler_input
+xsamp3    d2mp d2mn vdd25 0 sampler_input
+xsamp4    d2mp d2mn vdd25 0 sampler_input
+xroute_mp d2mp 0 cparasitic c=4f
+xroute_mn d2mn 0 cparasitic c=4f
 xroute_p  d2p 0 cparasitic c=4f
 xroute_n  d2n 0 cparasitic c=4f
 xroute_ck ck4 0 cparasitic c=3f
@@ -93,6 +97,13 @@ let f_d2_ghz = 6/(t_d2b - t_d2a)/1e9
 meas tran d2_max max v(d2p) from=34n to=42n
 meas tran d2_min min v(d2p) from=34n to=42n
 let d2_swing_v = d2_max - d2_min
+meas tran d2m_max max v(d2mp) from=34n to=42n
+meas tran d2m_min min v(d2mp) from=34n to=42n
+let d2m_swing_v = d2m_max - d2m_min
+let d2m = v(d2mp) - v(d2mn)
+meas tran t_d2m when d2m=0 rise=1 td=34n
+meas tran t_d2n when d2=0 rise=1 from=$&t_d2m
+let d2m_lead_ps = (t_d2n - t_d2m)*1e12
 let d1 = v(d1p) - v(d1n)
 meas tran t_d2r when d2=0 rise=1 td=34n
 let t_from = t_d2r - 300e-12
@@ -126,6 +137,8 @@ let i_vdd_ma   = -i_divl*1000
 
 echo "f_d2_ghz = $&f_d2_ghz"
 echo "d2_swing_v = $&d2_swing_v"
+echo "d2m_swing_v = $&d2m_swing_v"
+echo "d2m_lead_ps = $&d2m_lead_ps"
 echo "duty_pct = $&duty_pct"
 echo "d2_delay_ps = $&d2_delay_ps"
 echo "ck4_delay_ps = $&ck4_delay_ps"

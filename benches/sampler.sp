@@ -48,6 +48,11 @@ Vd1p sd1p 0 pulse({low} {high} {start+code}     40p 40p {period-40p}   {2*period
 Vd1n sd1n 0 pulse({high} {low} {start+code}     40p 40p {period-40p}   {2*period})
 Vd2p sd2p 0 pulse({low} {high} {start+2*code}   40p 40p {2*period-40p} {4*period})
 Vd2n sd2n 0 pulse({high} {low} {start+2*code}   40p 40p {2*period-40p} {4*period})
+* master copies lead d1 by half a ring period and d2 by half a d1 period
+Vd1mp sd1mp 0 pulse({low} {high} {start+10*code} 40p 40p {period-40p}   {2*period})
+Vd1mn sd1mn 0 pulse({high} {low} {start+10*code} 40p 40p {period-40p}   {2*period})
+Vd2mp sd2mp 0 pulse({low} {high} {start+20*code} 40p 40p {2*period-40p} {4*period})
+Vd2mn sd2mn 0 pulse({high} {low} {start+20*code} 40p 40p {2*period-40p} {4*period})
 Rp0  sp0  p0  250
 Rn0  sn0  n0  250
 Rp1  sp1  p1  250
@@ -58,6 +63,10 @@ Rd1p sd1p d1p 250
 Rd1n sd1n d1n 250
 Rd2p sd2p d2p 250
 Rd2n sd2n d2n 250
+Rd1mp sd1mp d1mp 250
+Rd1mn sd1mn d1mn 250
+Rd2mp sd2mp d2mp 250
+Rd2mn sd2mn d2mn 250
 
 * ==============================================================================
 * Count bits, 500 Ohm source impedance, changing 2.5 ns from every ref edge
@@ -103,8 +112,9 @@ Ren   sen sample_en 1k
 * ==============================================================================
 * Sampler and loads
 * ==============================================================================
-X1 ref tap1 tap0 p0 n0 p1 n1 p2 n2 d1p d1n d2p d2n q2 q1 q0 qn2 qn1 qn0 fb sample_en
-+ r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
+X1 ref tap1 tap0 p0 n0 p1 n1 p2 n2 d1p d1n d2p d2n d1mp d1mn d2mp d2mn
++ q2 q1 q0 qn2 qn1 qn0 fb sample_en
++ r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
 + early late ibias vdd25 vdd 0 sampler
 * each output drives one flip-flop data input of the logic, 3 fF
 XCr0  r0  0 cap_cmim w=1.4u l=1.4u
@@ -118,6 +128,8 @@ XCr7  r7  0 cap_cmim w=1.4u l=1.4u
 XCr8  r8  0 cap_cmim w=1.4u l=1.4u
 XCr9  r9  0 cap_cmim w=1.4u l=1.4u
 XCr10 r10 0 cap_cmim w=1.4u l=1.4u
+XCr11 r11 0 cap_cmim w=1.4u l=1.4u
+XCr12 r12 0 cap_cmim w=1.4u l=1.4u
 XCf0  f0  0 cap_cmim w=1.4u l=1.4u
 XCf1  f1  0 cap_cmim w=1.4u l=1.4u
 XCf2  f2  0 cap_cmim w=1.4u l=1.4u
@@ -129,6 +141,8 @@ XCf7  f7  0 cap_cmim w=1.4u l=1.4u
 XCf8  f8  0 cap_cmim w=1.4u l=1.4u
 XCf9  f9  0 cap_cmim w=1.4u l=1.4u
 XCf10 f10 0 cap_cmim w=1.4u l=1.4u
+XCf11 f11 0 cap_cmim w=1.4u l=1.4u
+XCf12 f12 0 cap_cmim w=1.4u l=1.4u
 XCe   early 0 cap_cmim w=1.4u l=1.4u
 XCl   late  0 cap_cmim w=1.4u l=1.4u
 
@@ -143,11 +157,11 @@ tran 1p 71n 0 6.25p
 * Each bit is compared with its source at the sampling instant, 25 ps before
 * the track clock falls, and read 2.5 ns and 4.5 ns after its edge and 0.5 ns
 * after the opposite edge. A source still in its edge is not judged.
-set pos = ( sp0 sp1 sp2 sd1p sd2p sq0 sq1 sq2 sqn0 sqn1 sqn2 )
-set neg = ( sn0 sn1 sn2 sd1n sd2n half half half half half half )
-set rout = ( r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 )
-set fout = ( f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 )
-let margin = vector(11)
+set pos = ( sp0 sp1 sp2 sd1p sd2p sq0 sq1 sq2 sqn0 sqn1 sqn2 sd1mp sd2mp )
+set neg = ( sn0 sn1 sn2 sd1n sd2n half half half half half half sd1mn sd2mn )
+set rout = ( r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 )
+set fout = ( f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 )
+let margin = vector(13)
 let margin[0] = 0.3
 let margin[1] = 0.3
 let margin[2] = 0.3
@@ -159,6 +173,8 @@ let margin[7] = 0.5
 let margin[8] = 0.5
 let margin[9] = 0.5
 let margin[10] = 0.5
+let margin[11] = 0.3
+let margin[12] = 0.3
 let checked = 0
 let skipped = 0
 let wrong = 0
@@ -177,7 +193,7 @@ while k lt 8
   let offset[k] = phase - floor(phase)
   let word = 0
   let b = 0
-  while b lt 11
+  while b lt 13
     let bi = b + 1
     set ix = "$&bi"
     meas tran vp find v($pos[$ix]) at=$&inst

@@ -30,10 +30,10 @@ Xw5   s  vss cparasitic c=0.5f  $ wire estimate, 5 um
 * ------------------------------------------------------------------------------
 * Divider
 * ------------------------------------------------------------------------------
-.subckt div2 ckp ckn d1p d1n ibias vdd25 vss
+.subckt div2 ckp ckn d1p d1n d1mp d1mn ibias vdd25 vss
 * floorplan: a 12 x 30 um column of clock caps and bias on the west, then the
 * master and slave latches, 16 x 20 um each, in a row. d1 runs 30 um back to
-* the master.
+* the master. The master copy's buffer sits at the east end of the master.
 * With both clock gates at the same dc bias the divider oscillates freely, so
 * a deck takes its operating point from a short transient (optran 0 0 0 5p 3n 0).
 
@@ -60,6 +60,17 @@ XCc   vcasc vss cap_cmim        w=10u l=10u       $ 150 fF decoupling
 Xmaster d1n d1p mp mn gn gp vcasc vtail vdd25 vss div2_latch rl=3.42u nx=8
 Xslave  mp mn d1p d1n gp gn vcasc vtail vdd25 vss div2_latch rl=2.69u nx=10
 
+* master copy for the sampler
+* d1m leads d1 by half a VCO cycle. A resistor-loaded pair rather than a
+* follower puts it at the level of d1, so its sampling latches see the same
+* Vce as the others.
+XQm1  d1mn mp em vss npn13G2    Nx=1              $ 0.2 mA, base load on the master under 3 fF
+XQm2  d1mp mn em vss npn13G2    Nx=1              $ matches XQm1
+XRm1  vdd25 d1mp vss rppd       w=1u l=6.4u b=0   $ 1.75 kOhm: 0.35 V swing at 0.2 mA
+XRm2  vdd25 d1mn vss rppd       w=1u l=6.4u b=0   $ matches XRm1
+XRme  em ems vss rppd           w=0.5u l=2.6u b=0 $ 1.5 kOhm: holds the sink Vce under 1.4 V
+XQme  ems vtail vss vss npn13G2 Nx=4              $ 4 x the 50 uA reference
+
 Xw1   gp    vss cparasitic c=4f   $ wire estimate, 40 um to both latches
 Xw2   gn    vss cparasitic c=4f   $ wire estimate, 40 um
 Xw3   mp    vss cparasitic c=2.5f $ wire estimate, 25 um
@@ -72,4 +83,7 @@ Xw9   vtail vss cparasitic c=4f   $ wire estimate, 40 um to both tails and the s
 Xw10  vcasc vss cparasitic c=4f   $ wire estimate, 40 um to four cascodes
 Xw11  vcs   vss cparasitic c=0.3f $ wire estimate, 3 um
 Xw12  ibias vss cparasitic c=1f   $ wire estimate, 10 um to the bias resistors
+Xw13  em    vss cparasitic c=0.3f $ wire estimate, 3 um
+Xw14  d1mp  vss cparasitic c=1f   $ wire estimate, 10 um to the block edge
+Xw15  d1mn  vss cparasitic c=1f   $ wire estimate, 10 um
 .ends div2

@@ -82,7 +82,7 @@ Xw5   s  vss cparasitic c=0.5f  $ wire estimate, 5 um
 * ------------------------------------------------------------------------------
 * Divider
 * ------------------------------------------------------------------------------
-.subckt div2s d1p d1n swallow d2p d2n ck4 ibias vdd25 vdd vss
+.subckt div2s d1p d1n swallow d2p d2n d2mp d2mn ck4 ibias vdd25 vdd vss
 * floorplan: clock caps and bias in a 12 x 30 um column on the west, master
 * and slave (16 x 20 um each) east of it, the four retiming latches
 * (12 x 16 um each) in a row under them, and the level shift and CMOS
@@ -110,6 +110,15 @@ XCc   vcasc vss cap_cmim        w=10u l=10u       $ 150 fF decoupling
 * divider, master transparent while d1p is low
 Xmaster d2p d2n mp mn gn gp nps vcasc vtail vdd25 vss div2s_master
 Xslave  mp mn d2p d2n gp gn vcasc vtail vdd25 vss div2s_latch
+
+* master copy for the sampler, as in div2
+* d2m leads d2 by half a d1 cycle, also across a swallow.
+XQm1  d2mn mp em vss npn13G2    Nx=1              $ 0.2 mA, base load on the master under 3 fF
+XQm2  d2mp mn em vss npn13G2    Nx=1              $ matches XQm1
+XRm1  vdd25 d2mp vss rppd       w=1u l=6.4u b=0   $ 1.75 kOhm: 0.35 V swing at 0.2 mA
+XRm2  vdd25 d2mn vss rppd       w=1u l=6.4u b=0   $ matches XRm1
+XRme  em ems vss rppd           w=0.5u l=2.6u b=0 $ 1.5 kOhm: holds the sink Vce under 1.4 V
+XQme  ems vtail vss vss npn13G2 Nx=4              $ 4 x the 50 uA reference
 
 * swallow request into the 2.5 V domain
 * Swallow high pulls reqp 0.33 V below vdd25. Xsynca compares it with nm,
@@ -182,4 +191,7 @@ Xw27  y1    vss cparasitic c=0.3f $ wire estimate, 3 um
 Xw28  y2    vss cparasitic c=0.3f $ wire estimate, 3 um
 Xw29  ck4   vss cparasitic c=0.5f $ wire estimate, 5 um to the block edge
 Xw30  ibias vss cparasitic c=1f   $ wire estimate, 10 um to the bias resistors
+Xw31  em    vss cparasitic c=0.3f $ wire estimate, 3 um
+Xw32  d2mp  vss cparasitic c=1f   $ wire estimate, 10 um to the block edge
+Xw33  d2mn  vss cparasitic c=1f   $ wire estimate, 10 um
 .ends div2s

@@ -8,8 +8,8 @@
 
 .subckt pll ref band6 band5 band4 band3 band2 band1 band0 icp3 icp2 icp1 icp0 rz2 rz1 rz0
 + hold swallow sample_en tap1 tap0 rst_b pd outp outn
-+ code_r10 code_r9 code_r8 code_r7 code_r6 code_r5 code_r4 code_r3 code_r2 code_r1 code_r0
-+ code_f10 code_f9 code_f8 code_f7 code_f6 code_f5 code_f4 code_f3 code_f2 code_f1 code_f0
++ code_r12 code_r11 code_r10 code_r9 code_r8 code_r7 code_r6 code_r5 code_r4 code_r3 code_r2 code_r1 code_r0
++ code_f12 code_f11 code_f10 code_f9 code_f8 code_f7 code_f6 code_f5 code_f4 code_f3 code_f2 code_f1 code_f0
 + early late fb vdd25 vdd vss
 
 * ------------------------------------------------------------------------------
@@ -34,16 +34,17 @@ xoutbuf p1 n1 outp outn ib_outbuf vdd25 vss outbuf
 * ------------------------------------------------------------------------------
 * Feedback divider
 * ------------------------------------------------------------------------------
-xdiv2 p0 n0 d1p d1n ib_div2 vdd25 vss div2
-xdiv2s d1p d1n swallow d2p d2n ck4 ib_div2s vdd25 vdd vss div2s
+xdiv2 p0 n0 d1p d1n d1mp d1mn ib_div2 vdd25 vss div2
+xdiv2s d1p d1n swallow d2p d2n d2mp d2mn ck4 ib_div2s vdd25 vdd vss div2s
 xcounter ck4 rst_b q2 q1 q0 qn2 qn1 qn0 fb vdd vss counter
 
 * ------------------------------------------------------------------------------
 * Sampler
 * ------------------------------------------------------------------------------
-xsampler ref tap1 tap0 p0 n0 p1 n1 p2 n2 d1p d1n d2p d2n q2 q1 q0 qn2 qn1 qn0 fb sample_en
-+ code_r10 code_r9 code_r8 code_r7 code_r6 code_r5 code_r4 code_r3 code_r2 code_r1 code_r0
-+ code_f10 code_f9 code_f8 code_f7 code_f6 code_f5 code_f4 code_f3 code_f2 code_f1 code_f0
+xsampler ref tap1 tap0 p0 n0 p1 n1 p2 n2 d1p d1n d2p d2n d1mp d1mn d2mp d2mn
++ q2 q1 q0 qn2 qn1 qn0 fb sample_en
++ code_r12 code_r11 code_r10 code_r9 code_r8 code_r7 code_r6 code_r5 code_r4 code_r3 code_r2 code_r1 code_r0
++ code_f12 code_f11 code_f10 code_f9 code_f8 code_f7 code_f6 code_f5 code_f4 code_f3 code_f2 code_f1 code_f0
 + early late ib_sampler vdd25 vdd vss sampler
 
 * ------------------------------------------------------------------------------
@@ -84,6 +85,10 @@ xw_d1p     d1p        vss cparasitic c=7f  $ wire estimate, 70 um to div2s and s
 xw_d1n     d1n        vss cparasitic c=7f  $ wire estimate, 70 um
 xw_d2p     d2p        vss cparasitic c=4f  $ wire estimate, 40 um to sampler
 xw_d2n     d2n        vss cparasitic c=4f  $ wire estimate, 40 um
+xw_d1mp    d1mp       vss cparasitic c=7f  $ wire estimate, 70 um to sampler
+xw_d1mn    d1mn       vss cparasitic c=7f  $ wire estimate, 70 um
+xw_d2mp    d2mp       vss cparasitic c=4f  $ wire estimate, 40 um to sampler
+xw_d2mn    d2mn       vss cparasitic c=4f  $ wire estimate, 40 um
 xw_ck4     ck4        vss cparasitic c=3f  $ wire estimate, 30 um to counter
 xw_q2      q2         vss cparasitic c=5f  $ wire estimate, 50 um to sampler
 xw_q1      q1         vss cparasitic c=5f  $ wire estimate, 50 um

@@ -37,24 +37,30 @@ XR4 vdd y vss rppd w=0.5u l=29u b=1               $ 30 kOhm pull-up
 .ends sampler_cml
 
 * ------------------------------------------------------------------------------
-* CMOS sampling latch, inverting
+* CMOS sampling latch, inverting, with a clocked keeper
 * ------------------------------------------------------------------------------
+* The keeper closes the loop only while the gate is open, so a level caught in
+* its edge regenerates to a rail during the hold instead of staying there.
 .subckt sampler_hold d trk trkb y vdd vss
 XM1 d trk  s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ transmission gate, 2 fF store
 XM2 d trkb s vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ pairs with XM1
 XM3 y s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives 20 fF in 60 ps
 XM4 y s vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ balanced with XM3
+XM5 kp y   vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak keeper, loses to the gate in the 20 ps of overlap
+XM6 s  trk kp  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeper enable, off while tracking
+XM7 s  trkb kn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeper enable, off while tracking
+XM8 kn y   vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak keeper, pairs with XM5
 .ends sampler_hold
 
 * ------------------------------------------------------------------------------
 * Sampler
 * ------------------------------------------------------------------------------
-.subckt sampler ref tap1 tap0 p0 n0 p1 n1 p2 n2 d1p d1n d2p d2n q2 q1 q0 qn2 qn1 qn0
-+ fb sample_en
-+ code_r10 code_r9 code_r8 code_r7 code_r6 code_r5 code_r4 code_r3 code_r2 code_r1 code_r0
-+ code_f10 code_f9 code_f8 code_f7 code_f6 code_f5 code_f4 code_f3 code_f2 code_f1 code_f0
+.subckt sampler ref tap1 tap0 p0 n0 p1 n1 p2 n2 d1p d1n d2p d2n d1mp d1mn d2mp d2mn
++ q2 q1 q0 qn2 qn1 qn0 fb sample_en
++ code_r12 code_r11 code_r10 code_r9 code_r8 code_r7 code_r6 code_r5 code_r4 code_r3 code_r2 code_r1 code_r0
++ code_f12 code_f11 code_f10 code_f9 code_f8 code_f7 code_f6 code_f5 code_f4 code_f3 code_f2 code_f1 code_f0
 + early late ibias vdd25 vdd vss
-* floorplan: 30 x 60 um clock and bias block at the left, then two 125 um rows, each five 25 x 25 um CML latches over a strip of 8 x 10 um CMOS latches, rising edge above and falling edge below; 160 x 70 um
+* floorplan: 30 x 60 um clock and bias block at the left, then two 175 um rows, each seven 25 x 25 um CML latches over a strip of 8 x 10 um CMOS latches, rising edge above and falling edge below; 210 x 70 um
 
 * reference receiver and taps
 XM1  a   ref  vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 2 kOhm into the tap node, 5 fF on ref
@@ -98,8 +104,8 @@ XM27 hld_r b  vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u p
 XM28 hld_r d  vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ matches XM27
 XM29 trkb_r trk_r vss vss sg13_lv_nmos w=1.48u l=0.13u ng=1 as=0.5032p ad=0.5032p ps=3.64u pd=3.64u $ transmission gate complement, 20 fF
 XM30 trkb_r trk_r vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.7616p ad=0.7616p ps=5.16u pd=5.16u $ pairs with XM29
-XW1  trk_r  vss cparasitic c=15f                   $ wire estimate, 150 um
-XW2  hld_r  vss cparasitic c=13f                   $ wire estimate, 125 um
+XW1  trk_r  vss cparasitic c=20f                   $ wire estimate, 200 um
+XW2  hld_r  vss cparasitic c=18f                   $ wire estimate, 175 um
 XW3  trkb_r vss cparasitic c=8f                    $ wire estimate, 80 um
 
 * falling-edge clocks: trk_f = nor(b, d), hld_f = nand(bb, e)
@@ -113,8 +119,8 @@ XM37 hld_f bb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u p
 XM38 hld_f e  vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ matches XM37
 XM39 trkb_f trk_f vss vss sg13_lv_nmos w=1.48u l=0.13u ng=1 as=0.5032p ad=0.5032p ps=3.64u pd=3.64u $ transmission gate complement, 15 fF
 XM40 trkb_f trk_f vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 as=0.7616p ad=0.7616p ps=5.16u pd=5.16u $ pairs with XM39
-XW4  trk_f  vss cparasitic c=15f                   $ wire estimate, 150 um
-XW5  hld_f  vss cparasitic c=13f                   $ wire estimate, 125 um
+XW4  trk_f  vss cparasitic c=20f                   $ wire estimate, 200 um
+XW5  hld_f  vss cparasitic c=18f                   $ wire estimate, 175 um
 XW6  trkb_f vss cparasitic c=8f                    $ wire estimate, 80 um
 
 * bias and power-down
@@ -124,7 +130,7 @@ XM42 enb sample_en vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.380
 XM43 nb  enb ibias vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 300 Ohm, 1 mV drop with 3 uA of base current
 XM44 nb  enb vss   vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the tails off when idle
 XC4  nb  vss cap_cmim w=15u l=15u                  $ 340 fF, keeps clock kicks off the mirror line
-XW7  nb  vss cparasitic c=29f                      $ wire estimate, 290 um
+XW7  nb  vss cparasitic c=39f                      $ wire estimate, 390 um
 
 * rising-edge CML latches
 XL1  p0  n0  trk_r hld_r code_r0 nb vdd25 vdd vss sampler_cml
@@ -132,6 +138,8 @@ XL2  p1  n1  trk_r hld_r code_r1 nb vdd25 vdd vss sampler_cml
 XL3  p2  n2  trk_r hld_r code_r2 nb vdd25 vdd vss sampler_cml
 XL4  d1p d1n trk_r hld_r code_r3 nb vdd25 vdd vss sampler_cml
 XL5  d2p d2n trk_r hld_r code_r4 nb vdd25 vdd vss sampler_cml
+XL11 d1mp d1mn trk_r hld_r code_r11 nb vdd25 vdd vss sampler_cml
+XL12 d2mp d2mn trk_r hld_r code_r12 nb vdd25 vdd vss sampler_cml
 
 * falling-edge CML latches
 XL6  p0  n0  trk_f hld_f code_f0 nb vdd25 vdd vss sampler_cml
@@ -139,6 +147,8 @@ XL7  p1  n1  trk_f hld_f code_f1 nb vdd25 vdd vss sampler_cml
 XL8  p2  n2  trk_f hld_f code_f2 nb vdd25 vdd vss sampler_cml
 XL9  d1p d1n trk_f hld_f code_f3 nb vdd25 vdd vss sampler_cml
 XL10 d2p d2n trk_f hld_f code_f4 nb vdd25 vdd vss sampler_cml
+XL13 d1mp d1mn trk_f hld_f code_f11 nb vdd25 vdd vss sampler_cml
+XL14 d2mp d2mn trk_f hld_f code_f12 nb vdd25 vdd vss sampler_cml
 
 * count inputs, inverted once here and once in the latch
 XM45 q0b  q0  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ input buffer, 2 fF on the counter output
