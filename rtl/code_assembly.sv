@@ -1,33 +1,55 @@
 // =============================================================================
 // code_assembly.sv    Sampled code to VCO phase in ring-stage codes
 // =============================================================================
-// code = {qn2, qn1, qn0, q2, q1, q0, d2, d1, r2, r1, r0}, one reference edge.
-// phase counts ring-stage delays, 0 to 191 over one reference period.
+// code = {d2m, d1m, qn2, qn1, qn0, q2, q1, q0, d2, d1, r2, r1, r0}, one
+// reference edge. phase counts ring-stage delays, 0 to 191 over one
+// reference period.
 //
-// The divider bits are taken to change where the sampled data show them:
-// d1 rises on entry to ring state d1_state, and d2 changes at position
-// d2_position of the d1 period. Near that d2 change the stale-or-fresh d2 is
-// not trusted; whether the count copies agree decides the half instead,
-// because q runs ahead of qn only in the half after the counting edge.
+// The phase is resolved from fine to coarse. Each divider bit has a master
+// copy that changes half a clock period before it, and the phase already
+// resolved says which of the two is far from its edge. The switch points lie
+// midway between the transition windows of the copies measured over the
+// corners, so they hold at every corner without alignment.
 
 module code_assembly (
-    input  logic [10:0] code,
-    input  logic [2:0]  d1_state,       // 0 to 5
-    input  logic [3:0]  d2_position,    // 0 to 11
-    input  logic        count_on_fall,  // ck4 rises with d2 falling
+    input  logic [12:0] code,
     output logic [7:0]  phase,
-    output logic        garbled
+    output logic        garbled,
+    output logic        use_d1m,
+    output logic        use_d2m,
+    output logic [1:0]  count_copy      // 0: q + 1, 1: qn + 1, 2: q
 );
 
+    // -------------------------------------------------------------------------
+    // Switch points
+    // -------------------------------------------------------------------------
+    // Ring states are counted from the one entered when the sampled d1 rises.
+    // d1 changes at state 0 and d1m near 3.3; d1 is taken in states 2 to 4.
+    localparam logic [2:0] D1_STATE  = 3'd1;
+    localparam logic [2:0] D1_FROM   = 3'd2;
+    localparam logic [2:0] D1_UNTIL  = 3'd5;
+
+    // Codes of the d1 period, counted from the d1 rise. d2 changes near 1
+    // and d2m near 7.3; d2 is taken from 4 to 9.
+    localparam logic [3:0] D2_FROM   = 4'd4;
+    localparam logic [3:0] D2_UNTIL  = 4'd10;
+
+    // Codes of the ck4 period, counted from the d1 rise before the d2 rise.
+    // The sampled q changes from 7.3 to 15.7 and qn 12 codes later.
+    localparam logic [4:0] QN_FROM   = 5'd6;
+    localparam logic [4:0] Q_FROM    = 5'd17;
+
     logic [2:0] ring;
-    logic       d1, d2;
+    logic       d1, d2, d1m, d2m;
     logic [2:0] q, qn;
 
     assign ring = code[2:0];
     assign d1   = code[3];
-    assign d2   = code[4] ^ count_on_fall;
+    assign d2   = code[4];
     assign q    = code[7:5];
     assign qn   = code[10:8];
+    assign d1m  = code[11];
+    assign d2m  = code[12];
 
     // -------------------------------------------------------------------------
     // Ring state from the Johnson code
@@ -52,58 +74,67 @@ module code_assembly (
     end
 
     // -------------------------------------------------------------------------
-    // Position in the d1 period, counted from the d1 rise
+    // Half of the d1 period: d1 or d1m, chosen by the ring state
     // -------------------------------------------------------------------------
-    logic [3:0] after_d1;
+    // Late in the half, d1m already shows the next half.
+    logic [2:0] after_d1;
+    logic       d1_low_half;
     logic [3:0] in_d1;
 
     always_comb begin
-        after_d1 = {1'b0, state} + 4'd6 - {1'b0, d1_state};
-        if (after_d1 >= 4'd6)
-            after_d1 = after_d1 - 4'd6;
-        in_d1 = d1 ? after_d1 : after_d1 + 4'd6;
-    end
-
-    // -------------------------------------------------------------------------
-    // Position in the d2 period, counted from the d2 edge that clocks the count
-    // -------------------------------------------------------------------------
-    logic [4:0] after_d2;
-    logic       near_edge;
-    logic       second_half;
-    logic       copies_differ;
-
-    assign copies_differ = q != qn;
-
-    // q changes 3 to 11 codes after the counting edge and qn 12 codes later,
-    // so for 3 codes after either d2 edge and 1 code before it both copies
-    // are steady and tell the halves apart where d2 itself may be stale.
-    always_comb begin
-        after_d2 = {1'b0, in_d1} + 5'd12 - {1'b0, d2_position};
-        if (after_d2 >= 5'd12)
-            after_d2 = after_d2 - 5'd12;
-
-        near_edge = after_d2 < 5'd3 || after_d2 >= 5'd11;
-        if (after_d2 < 5'd3)
-            second_half = copies_differ;
-        else if (after_d2 >= 5'd11)
-            second_half = !copies_differ;
+        if (state >= D1_STATE)
+            after_d1 = state - D1_STATE;
         else
-            second_half = !d2;
+            after_d1 = state + 3'd6 - D1_STATE;
+
+        use_d1m = after_d1 < D1_FROM || after_d1 >= D1_UNTIL;
+        if (!use_d1m)
+            d1_low_half = !d1;
+        else if (after_d1 >= D1_UNTIL)
+            d1_low_half = d1m;
+        else
+            d1_low_half = !d1m;
+
+        in_d1 = {1'b0, after_d1} + (d1_low_half ? 4'd6 : 4'd0);
     end
 
     // -------------------------------------------------------------------------
-    // Count from the copy that is stable in this half
+    // Half of the ck4 period: d2 or d2m, chosen by the position in d1
     // -------------------------------------------------------------------------
-    logic [4:0] in_d2;
+    logic       d2_low_half;
+    logic [4:0] in_ck4;
+
+    always_comb begin
+        use_d2m = in_d1 < D2_FROM || in_d1 >= D2_UNTIL;
+        if (!use_d2m)
+            d2_low_half = !d2;
+        else if (in_d1 >= D2_UNTIL)
+            d2_low_half = d2m;
+        else
+            d2_low_half = !d2m;
+
+        in_ck4 = {1'b0, in_d1} + (d2_low_half ? 5'd12 : 5'd0);
+    end
+
+    // -------------------------------------------------------------------------
+    // Count: q + 1, qn + 1 or q, chosen by the position in ck4
+    // -------------------------------------------------------------------------
     logic [2:0] count;
 
     always_comb begin
-        in_d2 = second_half ? after_d2 + 5'd12 : after_d2;
-        count = second_half ? q : qn + 3'd1;
+        if (in_ck4 < QN_FROM) begin
+            count_copy = 2'd0;
+            count      = q + 3'd1;
+        end else if (in_ck4 < Q_FROM) begin
+            count_copy = 2'd1;
+            count      = qn + 3'd1;
+        end else begin
+            count_copy = 2'd2;
+            count      = q;
+        end
     end
 
-    assign phase   = {2'b00, count, 3'b000} + {1'b0, count, 4'b0000} + {3'b000, in_d2};
-    // The copies are compared only where both are steady
-    assign garbled = ring_bad || (near_edge && q != qn && q != qn + 3'd1);
+    assign phase   = {1'b0, count, 4'b0000} + {2'b00, count, 3'b000} + {3'b000, in_ck4};
+    assign garbled = ring_bad;
 
 endmodule

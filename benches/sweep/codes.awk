@@ -2,12 +2,12 @@
 # codes.awk    Sampled code words read from the sweep's waveform table
 # ==============================================================================
 # Input: the wrdata table of the sweep deck, one header line, then time and
-# code_r10..code_r0, code_f10..code_f0 in volts. Variables: first, tref (s),
+# code_r12..code_r0, code_f12..code_f0 in volts. Variables: first, tref (s),
 # cycles, skip, read1, read2 (s after the edge), vdd, rise_out, fall_out.
-# Each word is read twice after its own edge. A bit counts only if it lies
-# below 0.3 vdd or above 0.7 vdd at both reads and gives the same value at
-# both; a word with any other bit is left out and reported on stdout. Kept words
-# go to rise_out and fall_out as "CODE EDGE_PS". Malformed input is fatal.
+# Each word is read twice after its own edge. A bit that lies between 0.3 and
+# 0.7 vdd at either read, or differs between the reads, is written as '?';
+# whether the phase depends on it is for the decoder to say. Words go to
+# rise_out and fall_out as "CODE EDGE_PS CYCLE". Malformed input is fatal.
 
 function fail(message) {
     print "codes: " message > "/dev/stderr"
@@ -21,6 +21,8 @@ function number(text) {
 }
 
 BEGIN {
+    bits = 13
+    fields = 2 * bits + 1
     if (first == "" || tref == "" || cycles == "" || skip == "" || read1 == "" || read2 == "" || vdd == "")
         fail("missing timing variable")
     if (rise_out == "" || fall_out == "")
@@ -53,14 +55,14 @@ function add(edge, which, k, pass) {
 }
 
 NR == 1 {
-    if ($1 != "time" || NF != 23) fail("header is not time and 22 code bits: '" $0 "'")
+    if ($1 != "time" || NF != fields) fail("header is not time and " 2 * bits " code bits: '" $0 "'")
     next
 }
 
 {
-    if (NF != 23) fail("line " NR ": " NF " fields, 23 expected")
+    if (NF != fields) fail("line " NR ": " NF " fields, " fields " expected")
     t = number($1)
-    for (c = 2; c <= 23; c++) value[c] = number($c)
+    for (c = 2; c <= fields; c++) value[c] = number($c)
     while (next_read <= reads && read_time[next_read] <= t) {
         if (NR == 2) fail("first read before the first sample")
         w = (read_time[next_read] - last_t) / (t - last_t)
@@ -68,40 +70,38 @@ NR == 1 {
         next_read++
     }
     last_t = t
-    for (c = 2; c <= 23; c++) last[c] = value[c]
+    for (c = 2; c <= fields; c++) last[c] = value[c]
 }
 
-# word of one read: offset 0 for the rising bus, 11 for the falling one
-function take(n, w,    offset, c, v, bits, doubt) {
-    offset = read_which[n] == "r" ? 0 : 11
-    bits = ""
-    doubt = ""
-    for (c = 2 + offset; c < 13 + offset; c++) {
+# word of one read: offset 0 for the rising bus, 13 for the falling one
+function take(n, w,    offset, c, v, word, i, a, b) {
+    offset = read_which[n] == "r" ? 0 : bits
+    word = ""
+    for (c = 2 + offset; c < 2 + bits + offset; c++) {
         v = last[c] + w * (value[c] - last[c])
-        bits = bits (v > vdd / 2 ? "1" : "0")
-        doubt = doubt (v > low && v < high ? "?" : ".")
+        word = word (v > low && v < high ? "?" : (v > vdd / 2 ? "1" : "0"))
     }
     if (read_pass[n] == 1) {
-        held_bits = bits
-        held_doubt = doubt
+        held = word
         return
     }
-    words++
-    edge_ps = sprintf("%.1f", read_edge[n] * 1e12)
-    if (bits != held_bits || (held_doubt doubt) ~ /\?/) {
-        print "unsettled " read_which[n] " " read_cycle[n] " " edge_ps " " held_bits " " bits " " held_doubt doubt
-        unsettled[read_which[n]]++
-    } else if (read_which[n] == "r") {
-        print bits " " edge_ps > rise_out
-    } else {
-        print bits " " edge_ps > fall_out
+    merged = ""
+    for (i = 1; i <= bits; i++) {
+        a = substr(held, i, 1)
+        b = substr(word, i, 1)
+        merged = merged (a == b ? a : "?")
     }
+    words++
+    if (merged ~ /\?/) doubtful[read_which[n]]++
+    line = merged " " sprintf("%.1f", read_edge[n] * 1e12) " " read_cycle[n]
+    if (read_which[n] == "r") print line > rise_out
+    else print line > fall_out
 }
 
 END {
     if (failed) exit 1
     if (next_read <= reads) fail("table ends before read " next_read " of " reads)
     if (words != 2 * (cycles - skip)) fail("read " words " words, expected " 2 * (cycles - skip))
-    printf "unsettled_rise = %d\n", unsettled["r"]
-    printf "unsettled_fall = %d\n", unsettled["f"]
+    printf "doubtful_rise = %d\n", doubtful["r"]
+    printf "doubtful_fall = %d\n", doubtful["f"]
 }

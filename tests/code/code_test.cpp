@@ -25,13 +25,18 @@ void expect(bool good, const std::string& what)
 // -----------------------------------------------------------------------------
 // Codes from an ideal VCO phase, in ring-stage codes
 // -----------------------------------------------------------------------------
+// The phase is 0 where p0 crosses upwards, so ring state 1 starts at 1, where
+// the sampled d1 rises in the design.
 
 struct Dividers {
-    double d1_delay;      // d1 rises this long after p0
-    double d2_delay;      // d2 changes this long after d1 rises
-    double count_delay;   // q changes this long after the counting d2 edge
-    double q2_skew;       // q2 and qn2 change this much later again
-    bool count_on_fall;   // the counting edge is d2 falling
+    double d1_rise = 0.06;      // sampled d1 rises this late after ring state 1 starts
+    double d1_fall = 0.06;      // and falls this late after it starts again
+    double d1m_lead = 2.7;      // d1m leads d1
+    double d2_at = 1.0;         // d2 changes this long after the d1 rise
+    double d2m_lead = 5.7;      // d2m leads d2
+    double count_at = 11.5;     // q changes this long after the d1 rise before the d2 rise
+    double q2_skew = 0.5;       // q2 and qn2 change this much later again
+    double copy_delay = 12.0;   // qn changes this long after q
 };
 
 double wrap(double value, double period)
@@ -39,9 +44,21 @@ double wrap(double value, double period)
     return value - period * std::floor(value / period);
 }
 
-unsigned count_bits(double time)
+unsigned d1_at(double theta, const Dividers& dividers)
 {
-    long count = static_cast<long>(std::floor(time / 24));
+    double after_rise = wrap(theta - 1 - dividers.d1_rise, 12);
+    return after_rise < 6 + dividers.d1_fall - dividers.d1_rise;
+}
+
+unsigned d2_at(double theta, const Dividers& dividers)
+{
+    double in_period = wrap(theta - 1 - dividers.d2_at, 24);
+    return in_period < 12;
+}
+
+unsigned count_at(double theta)
+{
+    long count = static_cast<long>(std::floor(theta / 24));
     return static_cast<unsigned>(((count % 8) + 8) % 8);
 }
 
@@ -49,21 +66,19 @@ unsigned synthesize(double theta, const Dividers& dividers)
 {
     static const unsigned johnson[6] = {0b001, 0b011, 0b111, 0b110, 0b100, 0b000};
     unsigned ring = johnson[static_cast<int>(wrap(std::floor(theta), 6))];
+    unsigned d1 = d1_at(theta, dividers);
+    unsigned d1m = d1_at(theta + dividers.d1m_lead, dividers);
+    unsigned d2 = d2_at(theta, dividers);
+    unsigned d2m = d2_at(theta + dividers.d2m_lead, dividers);
 
-    double after_d1 = theta - dividers.d1_delay;
-    unsigned d1 = wrap(after_d1, 12) < 6;
-    double after_d2 = after_d1 - dividers.d2_delay;
-    unsigned d2 = wrap(after_d2, 24) < 12;
-
-    double counting = after_d2 - (dividers.count_on_fall ? 12 : 0);
     unsigned q = 0;
     unsigned qn = 0;
     for (unsigned bit = 0; bit < 3; ++bit) {
-        double late = dividers.count_delay + (bit == 2 ? dividers.q2_skew : 0);
-        q |= (count_bits(counting - late) >> bit & 1) << bit;
-        qn |= (count_bits(counting - 12 - late) >> bit & 1) << bit;
+        double late = 1 + dividers.count_at + (bit == 2 ? dividers.q2_skew : 0);
+        q |= (count_at(theta - late) >> bit & 1) << bit;
+        qn |= (count_at(theta - late - dividers.copy_delay) >> bit & 1) << bit;
     }
-    return qn << 8 | q << 5 | d2 << 4 | d1 << 3 | ring;
+    return d2m << 12 | d1m << 11 | qn << 8 | q << 5 | d2 << 4 | d1 << 3 | ring;
 }
 
 // -----------------------------------------------------------------------------
@@ -79,14 +94,45 @@ struct SweepResult {
     int backwards = 0;
 };
 
-SweepResult sweep(const Dividers& dividers, const Alignment& alignment)
+using Swap = unsigned (*)(unsigned);
+
+unsigned no_swap(unsigned code)
 {
-    CodeAssembly assembly(alignment);
+    return code;
+}
+
+unsigned swap_bits(unsigned code, int a, int b, int width)
+{
+    unsigned mask = (1u << width) - 1;
+    unsigned first = code >> a & mask;
+    unsigned second = code >> b & mask;
+    code &= ~(mask << a) & ~(mask << b);
+    return code | first << b | second << a;
+}
+
+unsigned swap_d1(unsigned code)
+{
+    return swap_bits(code, 3, 11, 1);
+}
+
+unsigned swap_d2(unsigned code)
+{
+    return swap_bits(code, 4, 12, 1);
+}
+
+unsigned swap_count(unsigned code)
+{
+    return swap_bits(code, 5, 8, 3);
+}
+
+SweepResult sweep(const Dividers& dividers, Swap swap = no_swap)
+{
+    CodeAssembly assembly;
     SweepResult result;
     int offset = 0;
     int last = -1;
     for (double theta = 30; theta < 30 + 4 * codes_per_period; theta += 0.07) {
-        Decoded decoded = assembly.decode(synthesize(theta, dividers));
+        Decoded decoded = assembly.decode(swap(synthesize(theta, dividers)));
         int ideal = static_cast<int>(std::floor(theta)) % codes_per_period;
         if (result.samples == 0)
             offset = decoded.phase - ideal;
@@ -120,79 +166,133 @@ std::string describe(const std::string& name, const SweepResult& result)
     return text;
 }
 
+// Each copy at both ends of the window that the switch points allow, with
+// the counter 3.5 and 9.6 codes after a ck4 edge that follows d2 by 3 codes
 void test_sweeps()
 {
     struct Case {
         const char* name;
         Dividers dividers;
-        Alignment alignment;
+    };
+    auto with = [](auto change) {
+        Dividers dividers;
+        change(dividers);
+        return dividers;
     };
     const Case cases[] = {
-        {"count 3.5, d2 0.4", {0, 0.4, 3.5, 0.5, false}, {0, 0, false}},
-        {"count 9.6, d2 0.4", {0, 0.4, 9.6, 0.5, false}, {0, 0, false}},
-        {"count 3.5, d2 1.6", {0, 1.6, 3.5, 0.5, false}, {0, 1, false}},
-        {"count 9.6, d2 1.6", {0, 1.6, 9.6, 0.5, false}, {0, 2, false}},
-        {"count 9.6, d2 1.6 taken at 1", {0, 1.6, 9.6, 0.5, false}, {0, 1, false}},
-        {"count 3.5, d2 -0.6", {0, -0.6, 3.5, 0.5, false}, {0, 11, false}},
-        {"count 9.6, d2 -0.6", {0, -0.6, 9.6, 0.5, false}, {0, 11, false}},
-        {"count 3.5 on d2 fall", {0, 0.4, 3.5, 0.5, true}, {0, 0, true}},
-        {"count 9.6 on d2 fall", {0, 0.4, 9.6, 0.5, true}, {0, 0, true}},
-        {"d1 one state late, count 3.5", {1, 0.4, 3.5, 0.5, false}, {1, 0, false}},
-        {"d1 four states late, count 9.6", {4, 0.4, 9.6, 0.5, false}, {4, 0, false}},
+        {"nominal", Dividers()},
+        {"counter 3.5 after ck4", with([](Dividers& d) { d.count_at = 1 + 3 + 3.5; })},
+        {"counter 9.6 after ck4", with([](Dividers& d) { d.count_at = 1 + 3 + 9.6; })},
+        {"q early", with([](Dividers& d) { d.count_at = 6.3; })},
+        {"q late", with([](Dividers& d) { d.count_at = 15.7; })},
+        {"qn 11 codes after q", with([](Dividers& d) { d.copy_delay = 11; })},
+        {"qn 13 codes after q", with([](Dividers& d) { d.copy_delay = 13; })},
+        {"d1 rise early, fall late", with([](Dividers& d) { d.d1_rise = -0.5; d.d1_fall = 0.5; })},
+        {"d1 rise late, fall early", with([](Dividers& d) { d.d1_rise = 0.5; d.d1_fall = -0.5; })},
+        {"d1m lead 2.2", with([](Dividers& d) { d.d1m_lead = 2.2; })},
+        {"d1m lead 3.3", with([](Dividers& d) { d.d1m_lead = 3.3; })},
+        {"d2 at 0.2", with([](Dividers& d) { d.d2_at = 0.2; })},
+        {"d2 at 2.5", with([](Dividers& d) { d.d2_at = 2.5; })},
+        {"d2m lead 4.5", with([](Dividers& d) { d.d2m_lead = 4.5; })},
+        {"d2m lead 6.5", with([](Dividers& d) { d.d2m_lead = 6.5; })},
     };
     for (const Case& test : cases) {
-        SweepResult result = sweep(test.dividers, test.alignment);
+        SweepResult result = sweep(test.dividers);
         expect(clean(result), describe(test.name, result));
     }
 }
 
-// The sweep check must see a misaligned decoder
+// The sweep check must see a swapped copy and a copy outside its window
 void test_sweep_check_bites()
 {
-    const Dividers dividers = {0, 0.4, 3.5, 0.5, false};
-    expect(!clean(sweep(dividers, {3, 0, false})), "d1 state off by 3 passed the sweep");
-    expect(!clean(sweep(dividers, {1, 0, false})), "d1 state off by 1 passed the sweep");
-    expect(!clean(sweep(dividers, {0, 6, false})), "d2 position off by 6 passed the sweep");
-    expect(!clean(sweep(dividers, {0, 0, true})), "counting edge swapped passed the sweep");
+    const Dividers nominal;
+    expect(!clean(sweep(nominal, swap_d1)), "d1 and d1m swapped passed the sweep");
+    expect(!clean(sweep(nominal, swap_d2)), "d2 and d2m swapped passed the sweep");
+    expect(!clean(sweep(nominal, swap_count)), "q and qn swapped passed the sweep");
+
+    Dividers late = nominal;
+    late.d2_at = 4.5;
+    expect(!clean(sweep(late)), "d2 inside its used span passed the sweep");
+    late = nominal;
+    late.count_at = 17.5;
+    expect(!clean(sweep(late)), "q inside its used span passed the sweep");
+    late = nominal;
+    late.d1m_lead = 0.5;
+    expect(!clean(sweep(late)), "d1m without its lead passed the sweep");
 }
 
 // -----------------------------------------------------------------------------
-// Known answers and garbled codes
+// Known answers, each with its copies swapped
 // -----------------------------------------------------------------------------
 
 void test_known_codes()
 {
-    CodeAssembly assembly({0, 0, false});
-    // qn 2, q 3, d2 0, d1 1, ring state 2: just after d2, copies differ
-    Decoded decoded = assembly.decode(parse_code("01001101111"));
-    expect(!decoded.garbled && decoded.phase == 3 * 24 + 14, "count 3 ahead of its copy, state 2");
-    // qn 3, q 3, d2 1, d1 0, ring state 5: just before d2, copies equal
-    decoded = assembly.decode(parse_code("01101110000"));
-    expect(!decoded.garbled && decoded.phase == 3 * 24 + 23, "count 3 with its copy, state 5");
-    // qn 3, q 3, d2 1, d1 1, ring state 4: d2 decides, count from qn + 1
-    decoded = assembly.decode(parse_code("01101111100"));
-    expect(!decoded.garbled && decoded.phase == 4 * 24 + 4, "count 4 from the copy, state 4");
+    CodeAssembly assembly;
+    struct Known {
+        const char* name;
+        const char* code;
+        int phase;
+        const char* swapped;
+        int swapped_phase;
+    };
+    const Known cases[] = {
+        // six codes after the d1 rise, d1m already in the next half
+        {"d1m from the next half", "1001001011001", 77, "1101001010001", 71},
+        // ten codes after the d1 rise, d2m already in the next half
+        {"d2m from the next half", "0101001010000", 82, "1101001000000", 70},
+        // 13 codes into ck4, q already counted and qn not yet
+        {"qn + 1 between the changes", "0101001101111", 85, "0101101001111", 109},
+        // 20 codes into ck4, after both changes
+        {"q after both changes", "1001001100110", 92, "1001101000110", 68},
+    };
+    for (const Known& known : cases) {
+        Decoded decoded = assembly.decode(parse_code(known.code));
+        expect(!decoded.garbled && decoded.phase == known.phase,
+               std::string(known.name) + ": got " + std::to_string(decoded.phase));
+        decoded = assembly.decode(parse_code(known.swapped));
+        expect(!decoded.garbled && decoded.phase == known.swapped_phase,
+               std::string(known.name) + ", swapped: got " + std::to_string(decoded.phase));
+    }
 }
 
 void test_garbled_codes()
 {
-    CodeAssembly assembly({0, 0, false});
-    expect(assembly.decode(parse_code("01001101010")).garbled, "ring 010 not flagged");
-    expect(assembly.decode(parse_code("01001101101")).garbled, "ring 101 not flagged");
-    expect(assembly.decode(parse_code("01010001111")).garbled, "q two ahead of qn not flagged");
-    expect(assembly.decode(parse_code("01101001111")).garbled, "q behind qn not flagged");
-    expect(!assembly.decode(parse_code("01101101111")).garbled, "equal copies flagged");
+    CodeAssembly assembly;
+    expect(assembly.decode(parse_code("0101001010010")).garbled, "ring 010 not flagged");
+    expect(assembly.decode(parse_code("0101001010101")).garbled, "ring 101 not flagged");
+    expect(!assembly.decode(parse_code("0101001010100")).garbled, "ring 100 flagged");
+}
+
+// A mid-rail bit matters only where it is used
+void test_midrail()
+{
+    CodeAssembly assembly;
+    Decoded decoded = assembly.decode(parse_word("01010011?1111"));
+    expect(!decoded.midrail && decoded.phase == 85, "unused d2 at mid-rail");
+    decoded = assembly.decode(parse_word("?101001101111"));
+    expect(decoded.midrail, "used d2m at mid-rail not flagged");
+    decoded = assembly.decode(parse_word("01010?1101111"));
+    expect(!decoded.midrail && decoded.phase == 85, "unused q2 at mid-rail");
+    decoded = assembly.decode(parse_word("010?001101111"));
+    expect(decoded.midrail, "used qn1 at mid-rail not flagged");
+    decoded = assembly.decode(parse_word("010100110111?"));
+    expect(decoded.midrail, "ring bit at mid-rail not flagged");
 }
 
 // -----------------------------------------------------------------------------
-// Step statistics and parsing
+// Step statistics, folding, margins and parsing
 // -----------------------------------------------------------------------------
 
 std::vector<Decoded> phases(std::initializer_list<int> values)
 {
     std::vector<Decoded> out;
-    for (int value : values)
-        out.push_back({value < 0 ? 0 : value, value < 0});
+    for (int value : values) {
+        Decoded decoded;
+        decoded.phase = value < 0 ? 0 : value;
+        decoded.garbled = value == -1;
+        decoded.midrail = value == -2;
+        out.push_back(decoded);
+    }
     return out;
 }
 
@@ -214,73 +314,117 @@ void test_step_stats()
     expect(stats.max_step == 24 && stats.nonmonotonic == 1, "a count slip back");
     stats = step_stats(phases({4, -1, 5}));
     expect(stats.garbled == 1 && stats.max_step == 1 && stats.codes == 3, "garbled code skipped");
+    stats = step_stats(phases({4, -2, 5}));
+    expect(stats.midrail == 1 && stats.garbled == 0 && stats.max_step == 1, "mid-rail code skipped");
 }
 
-// A sweep read once per sample on successive cycles, with the two edges of
-// the reference placed unevenly, must fold into one forward sweep
-void test_fold()
+// Samples a quarter code apart on successive cycles, as the sweep bench takes them
+Folded walk(const Dividers& dividers, double step_codes, int samples)
 {
     const double stage_ps = 312.5 / 6;
-    const Dividers dividers = {0, 0.4, 9.6, 0.5, false};
-    CodeAssembly assembly({0, 0, false});
+    CodeAssembly assembly;
     std::vector<Decoded> decoded;
+    std::vector<Word> words;
     std::vector<double> times;
-    for (int i = 0; i < 250; ++i) {
-        double time = 10000 + i * 1255.0 + (i % 2 ? -48.0 : 0.0);
-        decoded.push_back(assembly.decode(synthesize(time / stage_ps, dividers)));
+    for (int i = 0; i < samples; ++i) {
+        double time = 10000 + i * (48 + step_codes) * stage_ps;
+        Word word;
+        word.bits = synthesize(time / stage_ps, dividers);
+        words.push_back(word);
+        decoded.push_back(assembly.decode(word));
         times.push_back(time);
     }
-    StepStats folded = step_stats(fold_sweep(decoded, times, stage_ps, 24));
-    expect(folded.max_step == 1 && folded.nonmonotonic == 0 && folded.garbled == 0,
-           "folded sweep: largest step " + std::to_string(folded.max_step) + ", " +
-               std::to_string(folded.nonmonotonic) + " backwards");
-    StepStats raw = step_stats(decoded);
-    expect(raw.max_step >= 24, "the unfolded sweep should step by a whole window");
+    return fold_sweep(decoded, words, times, stage_ps, 24);
+}
 
-    // the same samples in reverse order fold to the same sweep
-    std::vector<Decoded> reversed(decoded.rbegin(), decoded.rend());
-    std::vector<double> reversed_times(times.rbegin(), times.rend());
-    StepStats again = step_stats(fold_sweep(reversed, reversed_times, stage_ps, 24));
-    expect(again.max_step == folded.max_step && again.nonmonotonic == 0, "fold depends on input order");
+void test_fold()
+{
+    Folded folded = walk(Dividers(), 0.25, 100);
+    StepStats stats = step_stats(folded.decoded);
+    expect(stats.max_step == 1 && stats.nonmonotonic == 0 && stats.garbled == 0,
+           "folded sweep: largest step " + std::to_string(stats.max_step) + ", " +
+               std::to_string(stats.nonmonotonic) + " backwards");
+    bool ordered = true;
+    for (size_t i = 1; i < folded.position.size(); ++i)
+        ordered = ordered && folded.position[i] >= folded.position[i - 1];
+    expect(ordered && folded.position.front() >= 0 && folded.position.back() < 24, "fold positions");
 
-    for (auto bad : {std::make_pair(0.0, 24), std::make_pair(stage_ps, 0)}) {
+    std::vector<Decoded> decoded(3);
+    std::vector<Word> words(3);
+    for (auto bad : {std::make_pair(0.0, 24), std::make_pair(52.0, 0)}) {
         try {
-            fold_sweep(decoded, times, bad.first, bad.second);
+            fold_sweep(decoded, words, {0, 1, 2}, bad.first, bad.second);
             expect(false, "fold accepted a zero stage or window");
         } catch (const InputError&) {
         }
     }
     try {
-        fold_sweep(decoded, std::vector<double>(3, 0.0), stage_ps, 24);
+        fold_sweep(decoded, words, {0, 1}, 52.0, 24);
         expect(false, "fold accepted samples without instants");
     } catch (const InputError&) {
     }
 }
 
+// Expected margins. Each is taken as a lower bound from quarter-code samples,
+// up to half a code low:
+// d1 changes 0.06 codes into ring state 1 and is used in states 3 to 5
+// (1.06), d1m changes at 4.36 and is used in states 0 to 2 (1.36), q
+// changes at 12.5 and 13 and is used from 18 to 31 (5.0), qn 12 codes later
+// and is used from 7 to 18 (6.0).
+bool near_below(double margin, double expected)
+{
+    return margin <= expected + 1e-9 && margin >= expected - 0.5;
+}
+
+void test_margins()
+{
+    Margins margins = sweep_margins(walk(Dividers(), 0.25, 100), 24);
+    const double expected[copies] = {1.06, 1.36, 3.0, 2.7, 5.0, 6.0};
+    for (int copy = 0; copy < copies; ++copy)
+        expect(near_below(margins.copy[copy], expected[copy]),
+               std::string(copy_name(copy)) + " margin " + std::to_string(margins.copy[copy]) + ", " +
+                   std::to_string(expected[copy]) + " expected");
+    expect(margins.smallest == margins.copy[copy_d1], "smallest margin is not d1's");
+
+    Dividers late;
+    late.d2_at = 5.0;
+    margins = sweep_margins(walk(late, 0.25, 100), 24);
+    expect(margins.copy[copy_d2] <= -1.0 && margins.copy[copy_d2] > -1.3,
+           "d2 used across its change: margin " + std::to_string(margins.copy[copy_d2]) + ", -1 expected");
+    expect(margins.smallest <= margins.copy[copy_d2], "smallest margin above d2's");
+
+    // an early rise comes closer to the end of the span that uses d1
+    Dividers early;
+    early.d1_rise = -0.44;
+    margins = sweep_margins(walk(early, 0.25, 100), 24);
+    expect(near_below(margins.copy[copy_d1], 0.56), "d1 margin of an early rise: " + std::to_string(margins.copy[copy_d1]));
+    Dividers fall;
+    fall.d1_fall = -0.44;
+    margins = sweep_margins(walk(fall, 0.25, 100), 24);
+    expect(near_below(margins.copy[copy_d1], 0.56), "d1 margin of an early fall: " + std::to_string(margins.copy[copy_d1]));
+}
+
 void test_parse()
 {
-    expect(parse_code("00000000001") == 1 && parse_code("10000000000") == 1024, "bit order");
-    for (const char* bad : {"", "0101", "010101010101", "0101010101x", "01010 10101"}) {
+    expect(parse_code("0000000000001") == 1 && parse_code("1000000000000") == 4096, "bit order");
+    for (const char* bad : {"", "0101", "01010101010101", "010101010101x", "010101 010101", "01010101010?1"}) {
         try {
             parse_code(bad);
             expect(false, std::string("'") + bad + "' parsed");
         } catch (const InputError&) {
         }
     }
-    Sample sample = parse_sample("01001101111 1234.5");
-    expect(sample.timed && sample.time_ps == 1234.5 && sample.code == 0b01001101111, "timed sample");
-    expect(!parse_sample("01001101111").timed, "untimed sample");
-    for (const char* bad : {"01001101111 12x", "01001101111 1 2", "01001101111 nan"}) {
+    Word word = parse_word("1?00000000001");
+    expect(word.bits == 4097 && word.unknown == 2048, "mid-rail bit");
+    Sample sample = parse_sample("0101001100111 1234.5");
+    expect(sample.timed && sample.time_ps == 1234.5 && sample.word.bits == 0b0101001100111, "timed sample");
+    expect(!parse_sample("0101001100111").timed, "untimed sample");
+    for (const char* bad : {"0101001100111 12x", "0101001100111 1 2", "0101001100111 nan"}) {
         try {
             parse_sample(bad);
             expect(false, std::string("'") + bad + "' parsed");
         } catch (const InputError&) {
         }
-    }
-    try {
-        CodeAssembly assembly({6, 0, false});
-        expect(false, "d1 state 6 accepted");
-    } catch (const InputError&) {
     }
 }
 
@@ -292,8 +436,10 @@ int main()
     test_sweep_check_bites();
     test_known_codes();
     test_garbled_codes();
+    test_midrail();
     test_step_stats();
     test_fold();
+    test_margins();
     test_parse();
     if (failures) {
         std::printf("code_test: %d failures\n", failures);

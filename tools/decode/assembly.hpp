@@ -10,34 +10,38 @@
 
 namespace pewter {
 
-struct Alignment {
-    int d1_state = 0;        // ring state entered when the sampled d1 rises
-    int d2_position = 0;     // d1-period position where the sampled d2 changes
-    bool count_on_fall = false;
-};
-
 class CodeAssembly {
 public:
-    explicit CodeAssembly(const Alignment& alignment) : alignment_(alignment)
-    {
-        if (alignment.d1_state < 0 || alignment.d1_state > 5)
-            throw InputError("d1 state must be 0 to 5");
-        if (alignment.d2_position < 0 || alignment.d2_position > 11)
-            throw InputError("d2 position must be 0 to 11");
-    }
-
     Decoded decode(unsigned code)
     {
-        model_->code = code & 0x7ff;
-        model_->d1_state = alignment_.d1_state;
-        model_->d2_position = alignment_.d2_position;
-        model_->count_on_fall = alignment_.count_on_fall;
+        model_->code = code & ((1u << code_bits) - 1);
         model_->eval();
-        return {model_->phase, model_->garbled != 0};
+        Decoded decoded;
+        decoded.phase = model_->phase;
+        decoded.garbled = model_->garbled != 0;
+        decoded.used[copy_d1m] = model_->use_d1m != 0;
+        decoded.used[copy_d1] = !decoded.used[copy_d1m];
+        decoded.used[copy_d2m] = model_->use_d2m != 0;
+        decoded.used[copy_d2] = !decoded.used[copy_d2m];
+        decoded.used[copy_qn] = model_->count_copy == 1;
+        decoded.used[copy_q] = !decoded.used[copy_qn];
+        return decoded;
+    }
+
+    // Every value of the mid-rail bits is tried. The word counts as read only
+    // if all of them give the same phase, that is if no used bit is unread.
+    Decoded decode(const Word& word)
+    {
+        Decoded first = decode(word.bits & ~word.unknown);
+        for (unsigned fill = word.unknown; fill; fill = (fill - 1) & word.unknown) {
+            Decoded other = decode((word.bits & ~word.unknown) | fill);
+            if (other.garbled || other.phase != first.phase || first.garbled)
+                first.midrail = true;
+        }
+        return first;
     }
 
 private:
-    Alignment alignment_;
     std::unique_ptr<Vcode_assembly> model_ = std::make_unique<Vcode_assembly>();
 };
 

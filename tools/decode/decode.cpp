@@ -1,10 +1,11 @@
 // =============================================================================
 // decode.cpp    Decode sampled codes and summarise a phase sweep
 // =============================================================================
-// Reads one 11-bit code per line (qn2 first), optionally followed by its
+// Reads one 13-bit code per line (d2m first), optionally followed by its
 // sampling instant in ps, and prints its phase and a garbled flag, or with
 // --steps the step statistics of the whole sweep. With --window CODES the
-// samples are first folded into one forward sweep through that window.
+// samples are first folded into one forward sweep through that window, and
+// the margins of the used copies are printed as well.
 #include "assembly.hpp"
 
 #include <cstdio>
@@ -19,9 +20,7 @@ namespace {
 
 void usage()
 {
-    std::fprintf(stderr,
-                 "usage: decode [--d1-state N] [--d2-position N] [--count-on-fall]\n"
-                 "              [--steps [--window CODES --stage-ps PS]] < codes\n");
+    std::fprintf(stderr, "usage: decode [--steps [--window CODES --stage-ps PS]] < codes\n");
     std::exit(2);
 }
 
@@ -48,19 +47,12 @@ int number(const char* text)
 int main(int argc, char** argv)
 {
     try {
-        Alignment alignment;
         bool steps = false;
         int window = 0;
         double stage_ps = 0;
         for (int i = 1; i < argc; ++i) {
             std::string option = argv[i];
-            if (option == "--d1-state" && i + 1 < argc)
-                alignment.d1_state = number(argv[++i]);
-            else if (option == "--d2-position" && i + 1 < argc)
-                alignment.d2_position = number(argv[++i]);
-            else if (option == "--count-on-fall")
-                alignment.count_on_fall = true;
-            else if (option == "--steps")
+            if (option == "--steps")
                 steps = true;
             else if (option == "--window" && i + 1 < argc)
                 window = number(argv[++i]);
@@ -69,11 +61,12 @@ int main(int argc, char** argv)
             else
                 usage();
         }
-
         if (window && !steps)
             usage();
-        CodeAssembly assembly(alignment);
+
+        CodeAssembly assembly;
         std::vector<Decoded> sweep;
+        std::vector<Word> words;
         std::vector<double> times;
         std::string line;
         while (std::getline(std::cin, line)) {
@@ -82,23 +75,34 @@ int main(int argc, char** argv)
             Sample sample = parse_sample(line);
             if (window && !sample.timed)
                 throw InputError("'" + line + "' has no sampling instant");
-            Decoded decoded = assembly.decode(sample.code);
+            Decoded decoded = assembly.decode(sample.word);
             sweep.push_back(decoded);
+            words.push_back(sample.word);
             times.push_back(sample.time_ps);
             if (!steps)
-                std::printf("%d %d\n", decoded.phase, decoded.garbled ? 1 : 0);
+                std::printf("%d %d %d\n", decoded.phase, decoded.garbled ? 1 : 0, decoded.midrail ? 1 : 0);
         }
         if (sweep.empty())
             throw InputError("no codes on the input");
 
         if (steps) {
+            Folded folded;
             if (window)
-                sweep = fold_sweep(sweep, times, stage_ps, window);
-            StepStats stats = step_stats(sweep);
+                folded = fold_sweep(sweep, words, times, stage_ps, window);
+            StepStats stats = step_stats(window ? folded.decoded : sweep);
             std::printf("codes = %d\n", stats.codes);
             std::printf("garbled_codes = %d\n", stats.garbled);
+            std::printf("midrail_codes = %d\n", stats.midrail);
             std::printf("max_code_step = %d\n", stats.max_step);
             std::printf("nonmonotonic_steps = %d\n", stats.nonmonotonic);
+            if (window) {
+                Margins margins = sweep_margins(folded, window);
+                for (int copy = 0; copy < copies; ++copy)
+                    if (margins.copy[copy] < no_margin)
+                        std::printf("margin_%s_codes = %.3f\n", copy_name(copy), margins.copy[copy]);
+                if (margins.smallest < no_margin)
+                    std::printf("margin_codes = %.3f\n", margins.smallest);
+            }
         }
     } catch (const InputError& error) {
         std::fprintf(stderr, "decode: %s\n", error.what());
