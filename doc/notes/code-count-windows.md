@@ -8,3 +8,5 @@ The assembly flagged any code in which q ran more than one count ahead of qn, bu
 
 ## Fix
 The copies are compared only where both are steady: within 3 codes after a d2 change and 1 code before it. The consistency check for garbled codes applies in the same window. Counter delays from 3 to 11 codes, skew included, are accepted. tests/code (make test-code) now passes every case with no garbled code, no wrong phase and no step over one code.
+
+The comparison of the copies has since been removed. The assembly now chooses one copy by the position already resolved and compares none (see the note Code assembly: fine to coarse, and the d1 margin).

@@ -14,3 +14,5 @@ The code assembly takes d1 to change exactly on entry to a ring state (state 1 h
 
 ## Fix
 Not made here, because it needs the sampler or div2 and the code assembly. A second d1 sample half a VCO cycle away from d1 (for example the div2 master output) lets the assembly take whichever copy is far from its edge, as it already does with q and qn. Removing the sampler's read asymmetry would shrink the slices to the 10 ps spread of d1 at the pins over corners, but it cannot remove them.
+
+The second copy was later added as d1m, the div2 master output through a CML buffer, and the assembly now takes d1 or d1m by the ring state (see the notes Sampler: second copies of d1 and d2, and Code assembly: fine to coarse, and the d1 margin). The 6-code steps are gone from the tt sweep, but the d1 margin is still below one code.
