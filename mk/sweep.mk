@@ -13,3 +13,10 @@ sweep-full: $(CODE_BUILD)/decode
 	for corner in $(SWEEP_CORNERS); do \
 	    BENCH_RUNS=$(SWEEP_RUNS) benches/sweep/run --full $$corner > $(SWEEP_RUNS)/full-$$corner.txt || exit 1; \
 	done
+
+.PHONY: test-sweep
+
+test-sweep:
+	tests/sweep/codes-test
+
+test: test-sweep
