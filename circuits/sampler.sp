@@ -31,7 +31,7 @@ XR5 fs vss vss rppd w=0.5u l=190u b=0            $ 200 kOhm bleed, about 7 uA: k
 * conversion to 1.2 V
 XM1 z  f  on vdd25 sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Vsg = Vbe + swing = 1.1 V and 20 uA when op is low, 0.4 V and off when high
 XM2 z  z  vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ diode, holds z near 0.65 V at 20 uA
-XM3 y  z  vss vss sg13_lv_nmos w=2.5u l=0.26u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 5x mirror: the low level holds when the tails run 30% short at slow
+XM3 y  z  vss vss sg13_lv_nmos w=2.5u l=0.26u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 5x mirror, 100 uA against the 40 uA pull-up: a low stays under 0.3 vdd at slow
 XR4 vdd y vss rppd w=0.5u l=29u b=1               $ 30 kOhm pull-up
 
 .ends sampler_cml
