@@ -24,20 +24,21 @@ module code_assembly (
     // Switch points
     // -------------------------------------------------------------------------
     // Ring states are counted from the one entered when the sampled d1 rises.
-    // d1 changes at state 0 and d1m near 3.3; d1 is taken in states 2 to 4.
+    // Over the corners d1 changes from -0.25 to 0.5 and d1m from 2.25 to
+    // 3.5; d1 is taken in states 1 to 4.
     localparam logic [2:0] D1_STATE  = 3'd1;
-    localparam logic [2:0] D1_FROM   = 3'd2;
+    localparam logic [2:0] D1_FROM   = 3'd1;
     localparam logic [2:0] D1_UNTIL  = 3'd5;
 
-    // Codes of the d1 period, counted from the d1 rise. d2 changes near 1
-    // and d2m near 7.3; d2 is taken from 4 to 9.
+    // Codes of the d1 period, counted from the d1 rise. d2 changes from 0.5
+    // to 1.75 and d2m from 6.5 to 7.75; d2 is taken from 4 to 9.
     localparam logic [3:0] D2_FROM   = 4'd4;
     localparam logic [3:0] D2_UNTIL  = 4'd10;
 
     // Codes of the ck4 period, counted from the d1 rise before the d2 rise.
-    // The sampled q changes from 7.3 to 15.7 and qn 12 codes later.
+    // The sampled q changes from 7.25 to 16.5 and qn from 19.25 to 28.5.
     localparam logic [4:0] QN_FROM   = 5'd6;
-    localparam logic [4:0] Q_FROM    = 5'd17;
+    localparam logic [4:0] Q_FROM    = 5'd18;
 
     logic [2:0] ring;
     logic       d1, d2, d1m, d2m;

@@ -214,7 +214,7 @@ void test_sweep_check_bites()
     late.d2_at = 4.5;
     expect(!clean(sweep(late)), "d2 inside its used span passed the sweep");
     late = nominal;
-    late.count_at = 17.5;
+    late.count_at = 18.5;
     expect(!clean(sweep(late)), "q inside its used span passed the sweep");
     late = nominal;
     late.d1m_lead = 0.5;
@@ -366,11 +366,11 @@ void test_fold()
 }
 
 // Expected margins. Each is taken as a lower bound from quarter-code samples,
-// up to half a code low:
-// d1 changes 0.06 codes into ring state 1 and is used in states 3 to 5
-// (1.06), d1m changes at 4.36 and is used in states 0 to 2 (1.36), q
-// changes at 12.5 and 13 and is used from 18 to 31 (5.0), qn 12 codes later
-// and is used from 7 to 18 (6.0).
+// up to half a code low: d1 changes 0.06 codes into ring state 1 and is used
+// in states 2 to 5 (0.94), d1m changes at 4.36 and is used in states 0 and 1
+// (1.64), d2 at 2 and is used from 5 to 11 (3.0), d2m at 8.3 and is used from
+// 11 to 17 (2.7), q at 12.5 and 13 and is used from 19 to 31 (5.5), qn
+// 12 codes later and is used from 7 to 19 (5.5).
 bool near_below(double margin, double expected)
 {
     return margin <= expected + 1e-9 && margin >= expected - 0.5;
@@ -379,7 +379,7 @@ bool near_below(double margin, double expected)
 void test_margins()
 {
     Margins margins = sweep_margins(walk(Dividers(), 0.25, 100), 24);
-    const double expected[copies] = {1.06, 1.36, 3.0, 2.7, 5.0, 6.0};
+    const double expected[copies] = {0.94, 1.64, 3.0, 2.7, 5.5, 5.5};
     for (int copy = 0; copy < copies; ++copy)
         expect(near_below(margins.copy[copy], expected[copy]),
                std::string(copy_name(copy)) + " margin " + std::to_string(margins.copy[copy]) + ", " +
