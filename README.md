@@ -57,8 +57,9 @@ yet, and every part not built yet, is listed in signoff/pending.
 | Hold: vctrl excursion over 8 us | 0.026 mV tt, 0.100 mV slow, 0.030 mV fast | at most 10 mV | `signoff sim signoff/pewter.toml hold --corner C` | schematic |
 | Bias outputs | 51.0 uA each | 50 uA nominal | benches/bias.sp, tt | schematic |
 | Temperature drift margin | -2.11 % tt, +5.27 % slow, -14.5 % fast | at least 0 | CI's `signoff run`, bench drift | schematic |
-| Sampler sweep, largest code step, backward steps, smallest copy margin | 1 code, 0, 0.50 codes tt | at most 1, none, at least 1 code | `benches/sweep/run tt` | schematic |
-| Sampler sweep across one swallow | -12 codes tt, every word | 12 codes | same run | schematic |
+| Sampler sweep, largest code step, backward steps | 1 code and none at tt, slow and fast | at most 1, none | `benches/sweep/run C` | schematic |
+| Sampler sweep, smallest copy margin (d1) | 0.50 codes tt, 0.25 slow, 0.50 fast | at least 1 code | same runs | schematic |
+| Sampler sweep across one swallow | -12 codes, every word, at tt, slow and fast | 12 codes | same runs | schematic |
 
 ## 3. Set-up
 

@@ -17,4 +17,4 @@ At tt the rising-edge q and the falling-edge qn change in the code before a d2 c
 ## Fix
 Not made here. Each copy must change between about 2 and 10 codes after a d2 edge (counting 12 codes a half) at every corner. The sampled changes span 6.3 to 14.7 codes over corners, wider than that 8-code window, so no added delay can place them and the count path has to get faster: by about 5 codes (260 ps) at slow and half a code at tt. The path runs through the div2s CML-to-CMOS converter (2.3 to 4.8 codes), the counter's clock to output (3.2 to 6.2 codes) and the sampler's count inputs (1.2 to 3.6 codes). Narrowing the assembly's copy window to the code that holds the d2 change would clear tt and fast but not slow. It would also need the d2 change well inside that code, and at tt d2 is sampled 0.94 to 0.96 codes into it.
 
-The assembly was later rebuilt to choose q + 1, qn + 1 or q by the 24-code position, which the d2 or d2m choice resolves first, with fixed switch points 6 and 17 codes after the d1 rise before the d2 rise. The q and qn margins came to 4.25 codes and more at tt (see the note Code assembly: fine to coarse, and the d1 margin), and the count latches now regenerate (see the note Sampler: count and window latches held a mid-level).
+The assembly was later rebuilt to choose q + 1, qn + 1 or q by the 24-code position, which the d2 or d2m choice resolves first, with fixed switch points 6 and 17 codes after the d1 rise before the d2 rise. The q and qn margins came to at least one code at every corner (see the note Code assembly: fine to coarse, and the d1 margin), and the count latches now regenerate (see the note Sampler: count and window latches held a mid-level).
