@@ -94,7 +94,7 @@ XM20 d   e    vdd vdd sg13_lv_pmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8
 * rising-edge clocks: trk_r = nor(c, e), hld_r = nand(b, d)
 * hld_r is taken from b, one stage ahead of c, so the regeneration pair turns
 * on just before the input pair turns off and the tail never starves.
-XM21 trk_r c  vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ 60 fF clock net, 55 ps fall
+XM21 trk_r c  vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ 75 fF clock net with seven latches
 XM22 trk_r e  vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ matches XM21
 XM23 nr    c  vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ series pair, slow edge allowed
 XM24 trk_r e  nr  vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ matches XM23
@@ -109,7 +109,7 @@ XW2  hld_r  vss cparasitic c=18f                   $ wire estimate, 175 um
 XW3  trkb_r vss cparasitic c=8f                    $ wire estimate, 80 um
 
 * falling-edge clocks: trk_f = nor(b, d), hld_f = nand(bb, e)
-XM31 trk_f b  vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ 55 fF clock net, 55 ps fall
+XM31 trk_f b  vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ 70 fF clock net with seven latches
 XM32 trk_f d  vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ matches XM31
 XM33 nf    b  vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ series pair, slow edge allowed
 XM34 trk_f d  nf  vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ matches XM33
