@@ -21,3 +21,5 @@ The table gives the divider benches at the slow corner with the clock of the hig
 | div2s current from vdd25 | 1.02 mA | 1.18 mA |
 
 The lead of each copy falls short of half its clock period by the delay of its buffer, 16 ps in div2 and 11 ps in div2s.
+
+With the four latches added, benches/sampler.sp at tt (schematic, hand run) read 104 of 104 bits right, d1m and d2m included, on both edges. The tap steps stayed at 12.5 ps on the rising edge and 13.1 ps on the falling one, and the track clock now falls 238 ps after ref at tap 0 (233 ps before), because each clock net carries two more latches. The lock window read every fb offset right.
