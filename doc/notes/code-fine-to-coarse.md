@@ -18,7 +18,7 @@ The sweep bench (`benches/sweep/run`, schematic, hand runs) folds the quarter-co
 |---|---|---|---|---|---|---|---|---|
 | tt | 0.50 | 1.25 | 2.25 | 2.25 | 4.25 | 3.50 | 902 s | sweep at tt |
 | slow | 0.25 | 1.00 | 2.25 | 2.25 | 1.00 | 1.00 | 873 s | sweep at slow |
-| fast | 0.50 | 1.50 | 1.75 | 2.00 | 1.00 | 1.00 | 1277 s | sweep at fast, before the output mirror was widened |
+| fast | 0.50 | 1.50 | 1.75 | 2.00 | 1.00 | 1.00 | 1075 s | sweep at fast |
 
 At every corner the largest decoded step was one code, no step went backwards, no used bit was read at mid-rail, and the swallow moved every word after it by -12 codes, on both edges. The CPU times were taken beside three to five other jobs on the machine.
 

@@ -9,4 +9,4 @@ The sweep needs 250 reference cycles, because each cycle yields one word per edg
 ## Fix
 Not made within the budget. Steps of 10 ps instead of 5 ps would halve the time but no longer be the covering test of DR-1 in the design review. A shorter sampler hold stretch, or words that settle sooner, would allow a shorter reference period. Several samplers under one set of dividers were estimated to cut about 40%, but they would load d1, d2 and the counts with more than their real load.
 
-The signed-off sweep now walks the reference in quarter codes (13 ps) instead, so 96 cycles cover the ck4 period and a 290 ns transient holds the walk and a swallow. It took 902 s of CPU at tt, 873 s at slow and 1277 s at fast beside three to five other jobs (benches/sweep/run, schematic), so fast runs over its 15 minutes. The walk in 5 ps steps remains as `make sweep-full`, run by hand.
+The signed-off sweep now walks the reference in quarter codes (13 ps) instead, so 96 cycles cover the ck4 period and a 290 ns transient holds the walk and a swallow. It took 902 s of CPU at tt, 873 s at slow and 1075 s at fast beside three to five other jobs (benches/sweep/run, schematic), so fast runs over its 15 minutes. The walk in 5 ps steps remains as `make sweep-full`, run by hand.
