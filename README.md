@@ -61,7 +61,9 @@ yet, and every part not built yet, is listed in signoff/pending.
 | Pump bench CPU | pump deck 76 s tt, 101 s slow, 101 s fast, plus 74 s, 108 s and 115 s of ring runs | about 3 min plus the ring runs | same runs, tt under `signoff sim signoff/pewter.toml pump --corner tt` | schematic |
 | Bias outputs | 51.0 uA each | 50 uA nominal | benches/bias.sp, tt | schematic |
 | Temperature drift margin | -2.11 % tt, +5.27 % slow, -14.5 % fast | at least 0 | CI's `signoff run`, bench drift | schematic |
-| Sampler sweep, largest code step | 12 codes tt, 7 codes fast | at most 1 | `benches/sweep/run C` | schematic |
+| Sampler sweep, largest code step, backward steps | 1 code and none at tt, slow and fast | at most 1, none | `benches/sweep/run C` | schematic |
+| Sampler sweep, smallest copy margin (d1) | 0.50 codes tt, 0.25 slow, 0.50 fast | at least 1 code | same runs | schematic |
+| Sampler sweep across one swallow | -12 codes, every word, at tt, slow and fast | 12 codes | same runs | schematic |
 
 ## 3. Set-up
 
