@@ -1,7 +1,7 @@
 # Output pair near saturation at the slow corner
 
 ## Symptom
-At the slow corner (2.375 V, 125 C) the output swing grew to 0.511 V per side and left xq3 and xq4 0.29 V of Vce at their lowest, against 0.47 V at tt. The figures come from the outbuf bench on the schematic (`signoff sim signoff/pewter.toml outbuf --corner slow`), with the bias block feeding the buffer's pin.
+At the slow corner (2.375 V, 125 C) the output swing grew to 0.511 V per side and left xq3 and xq4 0.29 V of Vce at their lowest, against 0.40 V at tt. The figures come from the outbuf bench on the schematic (`signoff sim signoff/pewter.toml outbuf --corner slow`), with the bias block feeding the buffer's pin.
 
 ## Cause
 Both tails were mirrors of ibias, which follows the beta multiplier and runs high at the slow corner, while Vbe is lowest at 125 C. The output pair's Vce is its Vbe less the output swing, so the margin shrank from both sides.
