@@ -57,6 +57,8 @@ yet, and every part not built yet, is listed in signoff/pending.
 | Hold: vctrl excursion over 8 us | 0.026 mV tt, 0.100 mV slow, 0.030 mV fast | at most 10 mV | `signoff sim signoff/pewter.toml hold --corner C` | schematic |
 | Bias outputs | 51.0 uA each | 50 uA nominal | benches/bias.sp, tt | schematic |
 | Temperature drift margin | -2.11 % tt, +5.27 % slow, -14.5 % fast | at least 0 | CI's `signoff run`, bench drift | schematic |
+| Power at 3.2 GHz, monitor idle, loop in lock | 16.28 mW tt: vdd25 6.10 mA (15.26 mW), vdd 0.85 mA (1.02 mW), VCO at 3.195 GHz | at most 70 mW | `signoff sim signoff/pewter.toml power --corner tt` | schematic |
+| Output buffer into 50 fF, swing per side and lowest Vce of the output pair | 0.414 and 0.454 V tt, 0.393 and 0.399 V slow, 0.440 and 0.477 V fast | | `signoff sim signoff/pewter.toml outbuf --corner C` | schematic |
 | Sampler sweep, largest code step | 12 codes tt, 7 codes fast | at most 1 | `benches/sweep/run C` | schematic |
 
 ## 3. Set-up
@@ -92,7 +94,7 @@ The sources are laid out as the table below shows.
 | Folder | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit per block, and the top level pll.sp |
-| benches/ | Block testbenches, the VCO, loop, hold, sweep and drift benches, and the behavioural stand-ins used to close the first loop |
+| benches/ | Block testbenches, the VCO, loop, hold, sweep, drift and power benches, and the behavioural stand-ins used to close the first loop |
 | tools/ | Loop measurement code (C++17), the code decoder around the Verilated code assembly, and the sizing table generator |
 | rtl/ | SystemVerilog logic (the sampler's code assembly so far) |
 | tests/ | Tests of the measurement code and the code assembly |
