@@ -19,8 +19,8 @@ xw_ibias ibias vss cparasitic c=2f $ wire estimate, 20 um to the input tail
 * Smallest pair at low gain, to keep the load on the ring phase p1/n1 low:
 * the base-collector capacitance is multiplied by the stage gain. This stage
 * stays on ibias, because its swing sets no Vce of the output pair. Its
-* loads are sized so that the ring sees at most 11.0 fF per side, the most
-* it saw before, at every corner.
+* loads hold the input capacitance to at most 11.0 fF per side at every
+* corner.
 xq1   o1n   inp   e1   vss npn13G2 Nx=1 $ 0.5 mA
 xq2   o1p   inn   e1   vss npn13G2 Nx=1
 xqt1  e1    ibias et1  vss npn13G2 Nx=10 $ 10 x xqref at its density
@@ -46,7 +46,7 @@ xrtr  etr   vss   vss  rppd w=1u l=12u b=0 m=3 $ 1.05 kOhm, 0.16 V of degenerati
 * 1.5 mA into 270 Ohm: a 20 ps time constant with the 50 fF load.
 xq3   outn  o1p   e2   vss npn13G2 Nx=2 $ 1.5 mA, below the fT peak
 xq4   outp  o1n   e2   vss npn13G2 Nx=2
-xqt2  e2    nt    et2  vss npn13G2 Nx=10 m=3 $ 10 x xqtr; a ratio of 30 lost 15% to base current at slow
+xqt2  e2    nt    et2  vss npn13G2 Nx=10 m=3 $ 10 x xqtr, so that its base current takes little of the reference
 xrt2  et2   vss   vss  rppd w=1u l=12u b=0 m=30 $ 105 Ohm
 xrl3  vdd25 outn  vss  rppd w=4u l=3.9u b=0 $ 270 Ohm, 0.4 V swing
 xrl4  vdd25 outp  vss  rppd w=4u l=3.9u b=0
