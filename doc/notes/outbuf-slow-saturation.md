@@ -7,7 +7,7 @@ At the slow corner (2.375 V, 125 C) the output swing grew to 0.511 V per side an
 Both tails were mirrors of ibias, which follows the beta multiplier and runs high at the slow corner, while Vbe is lowest at 125 C. The output pair's Vce is its Vbe less the output swing, so the margin shrank from both sides.
 
 ## Fix
-The output tail is now a mirror of a 150 uA reference set by vdd25 - Vbe across rppd, so the swing follows the ratio of two rppd resistors. A first try with a 44 uA reference and a mirror ratio of 30 gave 0.387 V at slow against 0.417 V at tt, because the tail's base current is a larger share of a small reference when the HBT's gain falls at 125 C. The reference now runs at a tenth of the tail. The output swing was set to 0.4 V (270 Ohm at 1.5 mA). The input stage stays on ibias, because its swing sets no Vce of the output pair, but its loads went from 393 to 332 Ohm: the smaller output swing loads the first stage less, which raised its gain at 3.2 GHz and with it the load on the ring.
+The output tail is now a mirror of a 150 uA reference set by vdd25 - Vbe across rppd, so the swing follows the ratio of two rppd resistors. A first try with a 44 uA reference and a mirror ratio of 30 gave 0.387 V at slow against 0.417 V at tt. The HBT's current gain falls from about 1600 at tt to about 590 at slow (an Nx=10 device at 0.1 uA of base current, kit models), so part of that loss was base current drawn from the small reference. The reference now runs at a tenth of the tail. The output swing was set to 0.4 V (270 Ohm at 1.5 mA). The input stage stays on ibias, because its swing sets no Vce of the output pair, but its loads went from 393 to 332 Ohm: the smaller output swing loads the first stage less, which raised its gain at 3.2 GHz and with it the load on the ring.
 
 The table below compares the two circuits in the same bench (schematic, 50 fF per side).
 
