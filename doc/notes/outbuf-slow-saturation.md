@@ -21,4 +21,4 @@ The ring's frequency barely moved. In ring runs of the VCO bench (`benches/vco/r
 
 The VCO bench's rows hold with the new buffer (`signoff sim signoff/pewter.toml vco --corner C`, schematic). It gives 2.472, 2.249 and 2.748 GHz for the lowest band, 8.146, 6.966 and 10.160 GHz for the highest, a fine range of 7.65, 6.012 and 6.905 % and a widest band step of 1.918, 1.569 and 2.359 % at tt, slow and fast.
 
-The loop bench's rows hold as well (`benches/loop/run C`, schematic, both buffers run in the same bench). The phase error over the last ten cycles is 44.7 ps at tt and 49.7 ps at slow, against 42.2 and 49.5 ps with the old buffer, and the count is 32.0067 and 31.9995 against 32.0069 and 31.9985. The settled offset moved from -11.7 to -14.6 ps at tt and from -44.3 to -46.7 ps at slow, and the cause of that shift was not found. The loop bench was not run at fast with the new buffer.
+The loop bench's rows hold as well (`benches/loop/run C`, schematic, both buffers run in the same bench). The phase error over the last ten cycles is 44.7 ps at tt and 49.7 ps at slow, against 42.2 and 49.5 ps with the old buffer, and the count is 32.0067 and 31.9995 against 32.0069 and 31.9985. The settled offset moved from -11.7 to -14.6 ps at tt and from -44.3 to -46.7 ps at slow, and the cause of that shift was not found. It is not the input stage's loads: with them back at 393 Ohm the tt run gives -15.0 ps and 44.9 ps. The loop bench was not run at fast with the new buffer.
