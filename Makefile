@@ -8,7 +8,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
 MEAS_SOURCES = tools/meas/waveform.cpp
 MEAS_HEADERS = tools/meas/waveform.hpp
 
-.PHONY: all tools tables test test-meas test-vco test-drift test-pump clean
+.PHONY: all tools tables test test-meas test-vco test-drift test-pump test-power clean
 
 all: tools
 
@@ -50,7 +50,10 @@ test-drift:
 test-pump:
 	benches/pump/test-pump
 
-test: test-meas test-vco test-drift test-pump
+test-power:
+	benches/power/test-power
+
+test: test-meas test-vco test-drift test-pump test-power
 
 clean:
 	rm -rf build

@@ -64,6 +64,8 @@ yet, and every part not built yet, is listed in signoff/pending.
 | Sampler sweep, largest code step, backward steps | 1 code and none at tt, slow and fast | at most 1, none | `benches/sweep/run C` | schematic |
 | Sampler sweep, smallest copy margin (d1) | 0.50 codes tt, 0.25 slow, 0.50 fast | at least 1 code | same runs | schematic |
 | Sampler sweep across one swallow | -12 codes, every word, at tt, slow and fast | 12 codes | same runs | schematic |
+| Power at 3.2 GHz, monitor idle, loop in lock | 16.28 mW tt: vdd25 6.10 mA (15.26 mW), vdd 0.85 mA (1.02 mW), VCO at 3.195 GHz | at most 70 mW | `signoff sim signoff/pewter.toml power --corner tt` | schematic |
+| Output buffer into 50 fF, swing per side and lowest Vce of the output pair | 0.414 and 0.454 V tt, 0.393 and 0.399 V slow, 0.440 and 0.477 V fast | | `signoff sim signoff/pewter.toml outbuf --corner C` | schematic |
 
 ## 3. Set-up
 
@@ -98,7 +100,7 @@ The sources are laid out as the table below shows.
 | Folder | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit per block, and the top level pll.sp |
-| benches/ | Block testbenches, the VCO, loop, offset, hold, sweep and drift benches, and the behavioural stand-ins used to close the first loop |
+| benches/ | Block testbenches, the VCO, loop, offset, pump, power, hold, sweep and drift benches, and the behavioural stand-ins used to close the first loop |
 | tools/ | Loop measurement code (C++17), the code decoder around the Verilated code assembly, and the sizing table generator |
 | rtl/ | SystemVerilog logic (the sampler's code assembly so far) |
 | tests/ | Tests of the measurement code and the code assembly |
