@@ -4,7 +4,10 @@
 # Reads "TEMP BAND VCTRL F" points. Each band found at one extreme (band_cold,
 # band_hot) is judged at the other by its margin: the distance of target
 # inside [f(0.30 V), f(0.90 V)] there, in % of target, negative outside.
-# margin_pct is the worse of the two. A missing frequency fails.
+# margin_pct is the worse of the two. Each band's gain over 60 mV about its
+# lock voltage there (lock_cold, lock_hot) is set against its gain over
+# 60 mV about vmid, and gain_ratio is the smaller of the two ratios. A
+# missing frequency or lock voltage fails.
 
 function point(t, b, v,    key) {
     key = t SUBSEP b SUBSEP sprintf("%.2f", v)
@@ -27,15 +30,31 @@ function margin(low, high,    m) {
     if (sprintf("%.2f", $3) == sprintf("%.2f", vmid)) search[++searched] = $0
 }
 
+function gain(t, b, v) {
+    return (point(t, b, v + 0.03) - point(t, b, v - 0.03)) / 0.06
+}
+
 END {
     if (failed) exit 1
+    if (lock_cold !~ /^0\.[0-9]+$/ || lock_hot !~ /^0\.[0-9]+$/) {
+        printf "drift: no lock voltage given ('%s', '%s')\n", lock_cold, lock_hot > "/dev/stderr"
+        exit 1
+    }
     f_cold = point(cold, band_cold, vmid)
     f_hot = point(hot, band_hot, vmid)
     cold_low = point(hot, band_cold, 0.30)
     cold_high = point(hot, band_cold, 0.90)
     hot_low = point(cold, band_hot, 0.30)
     hot_high = point(cold, band_hot, 0.90)
+    cold_gain_vmid = gain(hot, band_cold, vmid)
+    cold_gain_lock = gain(hot, band_cold, lock_cold)
+    hot_gain_vmid = gain(cold, band_hot, vmid)
+    hot_gain_lock = gain(cold, band_hot, lock_hot)
     if (failed) exit 1
+    if (cold_gain_vmid <= 0 || hot_gain_vmid <= 0) {
+        print "drift: the gain at vmid is not positive" > "/dev/stderr"
+        exit 1
+    }
 
     # search points, coldest first
     for (i = 1; i <= searched; i++)
@@ -66,4 +85,15 @@ END {
     printf "margin_band_cold_pct = %s\n", cold_margin
     printf "margin_band_hot_pct = %s\n", hot_margin
     printf "margin_pct = %.3f\n", (cold_margin + 0 < hot_margin + 0 ? cold_margin : hot_margin)
+    cold_ratio = sprintf("%.3f", cold_gain_lock / cold_gain_vmid)
+    hot_ratio = sprintf("%.3f", hot_gain_lock / hot_gain_vmid)
+    printf "vctrl_lock_band_cold_at_hot_v = %s\n", lock_cold
+    printf "vctrl_lock_band_hot_at_cold_v = %s\n", lock_hot
+    printf "gain_ghz_v_band_cold_at_hot_vmid = %.4f\n", cold_gain_vmid
+    printf "gain_ghz_v_band_cold_at_hot_lock = %.4f\n", cold_gain_lock
+    printf "gain_ghz_v_band_hot_at_cold_vmid = %.4f\n", hot_gain_vmid
+    printf "gain_ghz_v_band_hot_at_cold_lock = %.4f\n", hot_gain_lock
+    printf "gain_ratio_band_cold = %s\n", cold_ratio
+    printf "gain_ratio_band_hot = %s\n", hot_ratio
+    printf "gain_ratio = %.3f\n", (cold_ratio + 0 < hot_ratio + 0 ? cold_ratio : hot_ratio)
 }

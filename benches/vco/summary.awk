@@ -9,9 +9,10 @@
 #   verify BAND VCTRL F ITAIL SWING CYCLES STEPS   transient at the lock voltage
 # STEPS is the number of maximum time steps in one cycle.
 # Variables: mode (sweep, lock, loopband, points, fest, anchors, judge),
-# target (GHz); band and vctrl for fest, count for anchors, rows (all or
-# loop) for judge, and for judge the fine range under which (fine_judge) and
-# the band step over which (step_judge) the worst band is run as a transient.
+# target (GHz), vmid (V, the centre of every band's fine range); band and
+# vctrl for fest, count for anchors, rows (all or loop) for judge, and for
+# judge the fine range under which (fine_judge) and the band step over which
+# (step_judge) the worst band is run as a transient.
 # Any missing or malformed input is fatal.
 
 function fail(message) {
@@ -78,19 +79,19 @@ function f_at(b, v) {
     return interp(dc[key(b, v)])
 }
 
-# relative step from band b to b + 1 at 0.6 V; transients only if both are
+# relative step from band b to b + 1 at vmid; transients only if both are
 function band_step(b) {
-    if ((key(b, 0.6) in tf) && (key(b + 1, 0.6) in tf)) return (tf[key(b + 1, 0.6)] - tf[key(b, 0.6)]) / tf[key(b, 0.6)]
-    return (interp(dc[key(b + 1, 0.6)]) - interp(dc[key(b, 0.6)])) / interp(dc[key(b, 0.6)])
+    if ((key(b, vmid) in tf) && (key(b + 1, vmid) in tf)) return (tf[key(b + 1, vmid)] - tf[key(b, vmid)]) / tf[key(b, vmid)]
+    return (interp(dc[key(b + 1, vmid)]) - interp(dc[key(b, vmid)])) / interp(dc[key(b, vmid)])
 }
 
 # worse side of band b's fine range; transients only if all three are
 function fine_range(b,    f3, f6, f9) {
-    if ((key(b, 0.3) in tf) && (key(b, 0.6) in tf) && (key(b, 0.9) in tf)) {
-        f3 = tf[key(b, 0.3)]; f6 = tf[key(b, 0.6)]; f9 = tf[key(b, 0.9)]
+    if ((key(b, 0.3) in tf) && (key(b, vmid) in tf) && (key(b, 0.9) in tf)) {
+        f3 = tf[key(b, 0.3)]; f6 = tf[key(b, vmid)]; f9 = tf[key(b, 0.9)]
     } else {
-        if (!(key(b, 0.3) in dc) || !(key(b, 0.6) in dc) || !(key(b, 0.9) in dc)) fail("no DC points for band " b)
-        f3 = interp(dc[key(b, 0.3)]); f6 = interp(dc[key(b, 0.6)]); f9 = interp(dc[key(b, 0.9)])
+        if (!(key(b, 0.3) in dc) || !(key(b, vmid) in dc) || !(key(b, 0.9) in dc)) fail("no DC points for band " b)
+        f3 = interp(dc[key(b, 0.3)]); f6 = interp(dc[key(b, vmid)]); f9 = interp(dc[key(b, 0.9)])
     }
     return (f9 - f6 < f6 - f3 ? f9 - f6 : f6 - f3) / f6
 }
@@ -105,6 +106,8 @@ BEGIN {
     if (target == "") target = 3.2
     if (fine_judge == "") fine_judge = 0.07
     if (step_judge == "") step_judge = 0.025
+    if (vmid !~ /^0\.[0-9]+$/) fail("vmid missing or not a voltage: '" vmid "'")
+    vmid = sprintf("%.2f", vmid) + 0
     if (mode !~ /^(sweep|lock|loopband|points|fest|anchors|judge)$/) fail("unknown mode '" mode "'")
 }
 
@@ -162,17 +165,17 @@ END {
         exit 0
     }
 
-    # anchors for the sweep: both ends of the range, band 0 at 0.6 V, and
-    # bands at 0.6 V spaced evenly in log current between them
+    # anchors for the sweep: both ends of the range, band 0 at vmid, and
+    # bands at vmid spaced evenly in log current between them
     if (mode == "anchors") {
         if (dc_count < 384) fail("only " dc_count " of 384 DC points")
-        i_low = dc[key(0, 0.6)]; i_high = dc[key(127, 0.9)]
-        pick[key(0, 0.3)] = 1; pick[key(0, 0.6)] = 1; pick[key(127, 0.9)] = 1
+        i_low = dc[key(0, vmid)]; i_high = dc[key(127, 0.9)]
+        pick[key(0, 0.3)] = 1; pick[key(0, vmid)] = 1; pick[key(127, 0.9)] = 1
         for (k = 1; k <= count; k++) {
             goal = exp(log(i_low) + k * (log(i_high) - log(i_low)) / (count + 1))
             best = 0
-            for (b = 1; b <= 127; b++) if (abs_diff(log(dc[key(b, 0.6)]), log(goal)) < abs_diff(log(dc[key(best, 0.6)]), log(goal))) best = b
-            pick[key(best, 0.6)] = 1
+            for (b = 1; b <= 127; b++) if (abs_diff(log(dc[key(b, vmid)]), log(goal)) < abs_diff(log(dc[key(best, vmid)]), log(goal))) best = b
+            pick[key(best, vmid)] = 1
         }
         for (p in pick) { split(p, part, ":"); printf "%d %s %.6e\n", part[1], part[2], dc[p] | "sort -g -k3" }
         exit 0
@@ -185,7 +188,7 @@ END {
         if (tran_n == 0) fail("no transient points")
         for (n = 1; n <= tran_n; n++)
             printf "f_ghz_b%d_v%s = %.5f\n", tran_b[n], vname(tran_v[n]), tran_f[n]
-        # loop band: the band whose frequency at 0.6 V, linear in vctrl between
+        # loop band: the band whose frequency at vmid, linear in vctrl between
         # its own points (or a single point within 50 mV), is nearest the target
         best = -1
         for (n = 1; n <= tran_n; n++) {
@@ -194,12 +197,12 @@ END {
             seen[b] = 1
             lo = -1; hi = -1
             for (m = 1; m <= tran_n; m++) if (tran_b[m] == b) {
-                if (tran_v[m] <= 0.6 && (lo < 0 || tran_v[m] > tran_v[lo])) lo = m
-                if (tran_v[m] >= 0.6 && (hi < 0 || tran_v[m] < tran_v[hi])) hi = m
+                if (tran_v[m] <= vmid && (lo < 0 || tran_v[m] > tran_v[lo])) lo = m
+                if (tran_v[m] >= vmid && (hi < 0 || tran_v[m] < tran_v[hi])) hi = m
             }
-            if (lo > 0 && hi > 0 && tran_v[hi] > tran_v[lo]) f_mid = tran_f[lo] + (0.6 - tran_v[lo]) * (tran_f[hi] - tran_f[lo]) / (tran_v[hi] - tran_v[lo])
-            else if (lo > 0 && 0.6 - tran_v[lo] <= 0.05) f_mid = tran_f[lo]
-            else if (hi > 0 && tran_v[hi] - 0.6 <= 0.05) f_mid = tran_f[hi]
+            if (lo > 0 && hi > 0 && tran_v[hi] > tran_v[lo]) f_mid = tran_f[lo] + (vmid - tran_v[lo]) * (tran_f[hi] - tran_f[lo]) / (tran_v[hi] - tran_v[lo])
+            else if (lo > 0 && vmid - tran_v[lo] <= 0.05) f_mid = tran_f[lo]
+            else if (hi > 0 && tran_v[hi] - vmid <= 0.05) f_mid = tran_f[hi]
             else continue
             if (best < 0 || abs_diff(f_mid, target) < best_diff) { best = b; best_diff = abs_diff(f_mid, target) }
         }
@@ -225,13 +228,13 @@ END {
     for (n = 2; n <= anchors; n++)
         if (anchor_f[n] <= anchor_f[n - 1]) fail(sprintf("frequency falls with tail current between %.4g and %.4g A", anchor_i[n - 1], anchor_i[n]))
 
-    # band nearest the target at 0.6 V, and the next nearest
-    for (b = 0; b <= 127; b++) f6[b] = f_at(b, 0.6)
+    # band nearest the target at vmid, and the next nearest
+    for (b = 0; b <= 127; b++) f6[b] = f_at(b, vmid)
     lb = 0
     for (b = 1; b <= 127; b++) if (abs_diff(f6[b], target) < abs_diff(f6[lb], target)) lb = b
     if (mode == "loopband") { print lb; exit 0 }
 
-    # points still to be run as transients: the loop band at 0.30, 0.60 and
+    # points still to be run as transients: the loop band at 0.30 V, vmid and
     # 0.90 V and a neighbour within 0.5 % of a tie, and for rows = all the
     # worst band step and the worst fine range where they come within 0.5
     # and 1 point of their limits (3 and 6 %). Farther away the interpolation,
@@ -240,32 +243,32 @@ END {
     # band already run is not run as well: near a flat minimum each run only
     # hands the worst place to the next band.
     if (mode == "judge") {
-        need(lb, 0.3); need(lb, 0.6); need(lb, 0.9)
+        need(lb, 0.3); need(lb, vmid); need(lb, 0.9)
         for (b = lb - 1; b <= lb + 1; b += 2)
-            if (b >= 0 && b <= 127 && abs_diff(f6[b], target) - abs_diff(f6[lb], target) < 0.005 * target) need(b, 0.6)
+            if (b >= 0 && b <= 127 && abs_diff(f6[b], target) - abs_diff(f6[lb], target) < 0.005 * target) need(b, vmid)
         if (rows == "all") {
             if (dc_count < 384) fail("only " dc_count " of 384 DC points")
             worst = 0
             for (b = 1; b < 127; b++) if (band_step(b) > band_step(worst)) worst = b
             run_step = -1
-            for (b = 0; b < 127; b++) if ((key(b, 0.6) in tf) && (key(b + 1, 0.6) in tf) && band_step(b) > run_step) run_step = band_step(b)
-            if (band_step(worst) > step_judge && band_step(worst) > run_step + 0.0005) { need(worst, 0.6); need(worst + 1, 0.6) }
+            for (b = 0; b < 127; b++) if ((key(b, vmid) in tf) && (key(b + 1, vmid) in tf) && band_step(b) > run_step) run_step = band_step(b)
+            if (band_step(worst) > step_judge && band_step(worst) > run_step + 0.0005) { need(worst, vmid); need(worst + 1, vmid) }
             worst = 0
             for (b = 1; b <= 127; b++) if (fine_range(b) < fine_range(worst)) worst = b
             run_fine = 1
-            for (b = 0; b <= 127; b++) if ((key(b, 0.3) in tf) && (key(b, 0.6) in tf) && (key(b, 0.9) in tf) && fine_range(b) < run_fine) run_fine = fine_range(b)
-            if (fine_range(worst) < fine_judge && fine_range(worst) < run_fine - 0.001) { need(worst, 0.3); need(worst, 0.6); need(worst, 0.9) }
+            for (b = 0; b <= 127; b++) if ((key(b, 0.3) in tf) && (key(b, vmid) in tf) && (key(b, 0.9) in tf) && fine_range(b) < run_fine) run_fine = fine_range(b)
+            if (fine_range(worst) < fine_judge && fine_range(worst) < run_fine - 0.001) { need(worst, 0.3); need(worst, vmid); need(worst, 0.9) }
         }
         exit 0
     }
 
     # vctrl for the target in the loop band: the fine DC steps through the
     # interpolation, corrected by the loop band's own transients (their ratio
-    # to the interpolation, linear in vctrl between 0.30, 0.60 and 0.90 V)
+    # to the interpolation, linear in vctrl between 0.30 V, vmid and 0.90 V)
     if (fine_n < 2 || fine_band != lb) fail("no fine vctrl steps in the loop band " lb)
-    if (!(key(lb, 0.3) in tf) || !(key(lb, 0.6) in tf) || !(key(lb, 0.9) in tf)) fail("no transients at 0.30, 0.60 and 0.90 V in the loop band " lb)
+    if (!(key(lb, 0.3) in tf) || !(key(lb, vmid) in tf) || !(key(lb, 0.9) in tf)) fail("no transients at 0.30 V, vmid and 0.90 V in the loop band " lb)
     for (k = 0; k < 3; k++) {
-        corr_v[k] = 0.3 + 0.3 * k
+        corr_v[k] = (k == 0) ? 0.3 : (k == 1) ? vmid + 0 : 0.9
         if (!(key(lb, corr_v[k]) in fine_at)) fail("no fine DC step at " corr_v[k] " V in the loop band")
         corr[k] = tf[key(lb, corr_v[k])] / interp(fine_at[key(lb, corr_v[k])])
     }
@@ -277,10 +280,16 @@ END {
     if (lock_v == "") fail(sprintf("%.3f GHz is outside band %d's fine range", target, lb))
     kvco = (tf[key(lb, 0.9)] - tf[key(lb, 0.3)]) / 0.6
 
+    # local gain in the loop band over 60 mV at vmid and 30 mV at each end
+    kvco_vmid = (fine_f(vmid + 0.03) - fine_f(vmid - 0.03)) / 0.06
+    kvco_low = (fine_f(0.33) - fine_f(0.3)) / 0.03
+    kvco_high = (fine_f(0.9) - fine_f(0.87)) / 0.03
+
     if (mode == "lock") {
         printf "loop_band = %d\n", lb
         printf "f_loop_band_ghz = %.4f\n", f6[lb]
         printf "kvco_ghz_per_v = %.4f\n", kvco
+        print_gains()
         printf "vctrl_lock_v = %.4f\n", lock_v
         if (verify_seen) printf "f_lock_ghz = %.4f\n", verify_f
         exit 0
@@ -304,8 +313,8 @@ END {
     if (checked == 0) fail("no transient point to check the interpolation")
     swing_min = 1e9; swing_max = 0
     for (n = 1; n <= tran_n; n++) { if (tran_s[n] < swing_min) swing_min = tran_s[n]; if (tran_s[n] > swing_max) swing_max = tran_s[n] }
-    judged = ((key(fine_worst, 0.3) in tf) && (key(fine_worst, 0.6) in tf) && (key(fine_worst, 0.9) in tf)) \
-        + ((key(step_worst, 0.6) in tf) && (key(step_worst + 1, 0.6) in tf))
+    judged = ((key(fine_worst, 0.3) in tf) && (key(fine_worst, vmid) in tf) && (key(fine_worst, 0.9) in tf)) \
+        + ((key(step_worst, vmid) in tf) && (key(step_worst + 1, vmid) in tf))
 
     printf "f_low_ghz = %.4f\n", tf[key(0, 0.3)]
     printf "f_high_ghz = %.4f\n", tf[key(127, 0.9)]
@@ -317,6 +326,7 @@ END {
     printf "loop_band = %d\n", lb
     printf "f_loop_band_ghz = %.4f\n", f6[lb]
     printf "kvco_ghz_per_v = %.4f\n", kvco
+    print_gains()
     printf "vctrl_lock_v = %.4f\n", lock_v
     if (verify_seen) printf "f_lock_ghz = %.4f\n", verify_f
     printf "swing_min_v = %.4f\n", swing_min
@@ -324,6 +334,18 @@ END {
     printf "interp_check_pct = %.3f\n", 100 * check
     printf "interp_checks = %d\n", checked
     printf "anchors = %d\n", anchors
+}
+
+function print_gains() {
+    printf "kvco_vmid_ghz_per_v = %.4f\n", kvco_vmid
+    printf "kvco_low_end_ghz_per_v = %.4f\n", kvco_low
+    printf "kvco_high_end_ghz_per_v = %.4f\n", kvco_high
+}
+
+# frequency of the loop band at vctrl v from its fine DC step
+function fine_f(v) {
+    if (!(key(lb, v) in fine_at)) fail("no fine DC step at " sprintf("%.2f", v) " V in the loop band")
+    return interp(fine_at[key(lb, v)]) * correction(v)
 }
 
 # ratio of transient to interpolation at vctrl v in the loop band
