@@ -31,7 +31,7 @@ xdummy p2 n2 vdd25 vss ring_dummy
 * ------------------------------------------------------------------------------
 * Each bit switches the emitters of its leg, and every switch is scaled with
 * its leg, so all bits see the same small drop and stay in ratio.
-xqref  ibias ibias vss vss npn13G2 Nx=1 m=46 $ ibias diode, 1.09 uA per unit, 0.67 V at tt
+xqref  ibias ibias vss vss npn13G2 Nx=1 m=61 $ ibias diode, 0.84 uA per unit at tt; 61 units put band 0 at 0.30 V under 3.0 GHz at fast and 125 C
 xqbase dlow  ibias vss vss npn13G2 Nx=1 m=48 $ the 48 always-on units of 1 + band/48
 xqb0   dlow  ibias sw0 vss npn13G2 Nx=1 m=1  $ bit k: 2^k units
 xqb1   dlow  ibias sw1 vss npn13G2 Nx=1 m=2
@@ -82,14 +82,24 @@ xrrep  erep  vss   vss   rppd w=1u l=7u b=0 m=2
 xprep  vrep  vg    vdd25 vdd25 sg13_hv_pmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ a quarter of a stage load
 xrprep vdd25 vrep  vss   rppd w=0.5u l=105u b=0 $ 54 kOhm
 
-* Drop reference, shaped. The ring's swing as a fraction of the replica drop
+* Drop reference, shaped. The drop is set by a copy of the DAC's own
+* reference current through xrtop, so that the ratio of tail current to
+* swing, which sets the frequency, does not follow the bias current's drift
+* over temperature. A Vbe/rppd share of the drop (xqvb, xqvf, xrvb), 18 % at
+* tt, lets that ratio rise with temperature, against the npn stages, which
+* slow down when hot. The ring's swing as a fraction of the replica drop
 * falls with the tail current at the lowest bands and rises toward the top
 * bands: xqvar adds drop in proportion to the tail current against the first,
 * and xpknee, which conducts as vg falls, takes drop back against the second.
-* Keep xpknee weak: a strong knee turns the replica loop over. Drop 1.01 V at
-* band 0, 0.71 V at band 127 (tt, vctrl at vmid).
-xrtop  vdd25 vref  vss   rppd w=1u l=96u b=0  $ 24.7 kOhm
-xrbot  vref  vss   vss   rppd w=1u l=128u b=0 $ 33 kOhm, 1.02 V at 2.5 V before shaping
+* Keep xpknee weak: a strong knee turns the replica loop over. Drop about
+* 1.0 V at band 0 at tt.
+xrtop  vdd25 vref  vss   rppd w=1u l=54.8u b=0 $ 14.1 kOhm, the Thevenin resistance of the earlier divider, so the shaping is unchanged
+xqsw   vref  ibias vss   vss   npn13G2 Nx=1 m=75 $ 63 uA at tt, 75 units of xqref
+xrvc   vdd25 vbc   vss   rppd w=0.5u l=150u b=0 $ 77 kOhm, about 12 uA into xqvb
+xqvb   vbc   vbb   vss   vss   npn13G2 Nx=1 $ holds Vbe across xrvb
+xqvf   vref  vbc   vbb   vss   npn13G2 Nx=1 $ follower closing the Vbe loop; sinks Vbe / xrvb from vref
+xrvb   vbb   vss   vss   rppd w=0.5u l=110u b=0 $ 57 kOhm, 14 uA at tt
+xcvb   vbc   vss   cap_cmim w=5u l=5u $ 37 fF, phase margin of the Vbe loop
 xqvar  vref  ifine evar  vss   npn13G2 Nx=1 $ 6.5 to 17 uA, a quarter of xqts at lower density
 xrvar  evar  vss   vss   rppd w=1u l=56u b=0
 xpknee vref  vg    vdd25 vdd25 sg13_hv_pmos w=1.6u l=0.7u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ 7 uA at band 0, 40 uA at band 127 (tt)
@@ -97,7 +107,7 @@ xpknee vref  vg    vdd25 vdd25 sg13_hv_pmos w=1.6u l=0.7u ng=1 as=0.544p ad=0.54
 * amplifier: npn pair, folded pmos mirrors, npn mirror onto vg
 xqa1  pa1  vrep  eamp  vss   npn13G2 Nx=1 $ pair at 25 uA each
 xqa2  pa2  vref  eamp  vss   npn13G2 Nx=1
-xqamp eamp ibias vss   vss   npn13G2 Nx=1 m=46 $ 50 uA tail, a copy of ibias
+xqamp eamp ibias vss   vss   npn13G2 Nx=1 m=60 $ 50 uA tail, 60 of the 61 units of xqref
 xpa1  pa1  pa1   vdd25 vdd25 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Vsg 0.95 V at 25 uA; min L keeps the mirror pole near 1 GHz
 xpa2  pa2  pa2   vdd25 vdd25 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpa3  vg   pa1   vdd25 vdd25 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -110,6 +120,8 @@ xcvg  vgz  vss   cap_cmim w=30u l=30u $ 1.35 pF, dominant pole of the replica lo
 xw_vg   vg   vss cparasitic c=10f $ wire estimate, 100 um along the six loads
 xw_vrep vrep vss cparasitic c=2f  $ wire estimate, 20 um
 xw_vref vref vss cparasitic c=2f  $ wire estimate, 20 um
+xw_vbc  vbc  vss cparasitic c=1f  $ wire estimate, 10 um
+xw_vbb  vbb  vss cparasitic c=1f  $ wire estimate, 10 um
 xw_evar evar vss cparasitic c=1f  $ wire estimate, 10 um
 xw_eamp eamp vss cparasitic c=1f  $ wire estimate, 10 um
 xw_pa1  pa1  vss cparasitic c=1f  $ wire estimate, 10 um

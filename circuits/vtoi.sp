@@ -3,29 +3,58 @@
 * ==============================================================================
 
 .subckt vtoi vctrl vmid iband ifine vdd25 vss
-* floorplan: mirror pair and input pair in a 25 x 15 um block beside the ring's tail reference
-* The ring sinks iband (its DAC sum / 8) from xmband and takes ifine into its tail
-* reference diode; ifine runs from 0 to iband as vctrl goes from 0.3 to 0.9 V,
-* which the ring turns into a tail current of I_band x (1 + ifine / (4 iband)).
+* floorplan: reference and input pair in a 30 x 20 um block beside the ring's tail reference, gain cell and output mirror beside it
+* A fixed-current pair, degenerated far enough to stay nearly linear over
+* 0.3 to 0.9 V, splits its tail into ia (vctrl side) and ib (vmid side). A
+* translinear gain cell repeats that split on the band current: the ring sinks
+* iband from the cell's emitters, and the output side carries iband ib / (ia + ib).
+* The output mirror returns 9/4 of that as ifine, so ifine runs from about
+* 0.85 to 1.8 iband over the window whatever the band.
 
 * ------------------------------------------------------------------------------
-* Tail, a copy of iband
+* Reference and tail
 * ------------------------------------------------------------------------------
-xmband iband iband vdd25 vdd25 sg13_hv_pmos w=16u l=1.8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ diode, 7 to 24 uA at Vsg 0.9 to 1.1 V; 4x min L against flicker
-xmtail tail  iband vdd25 vdd25 sg13_hv_pmos w=16u l=1.8u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 1 : 1, Vsd 1.2 V
+* The tail is set by a resistor of the same rppd as the degeneration, so the
+* steering range tracks vdd25 - Vsg and not the sheet resistance.
+xmref  gref  gref  vdd25 vdd25 sg13_hv_pmos w=8u l=1.8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ diode, 20 uA at Vsg near 0.9 V
+xrref  gref  vss   vss   rppd w=0.5u l=160u b=0 $ 82 kOhm
+xmtail tail  gref  vdd25 vdd25 sg13_hv_pmos w=8u l=1.8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1 : 1, Vsd 0.6 V or more with tail at 1.7 V
 
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-* Light degeneration only: the steering range then grows with the square root
-* of the tail rather than in proportion, so the pair still steers fully inside
-* 0.3 to 0.9 V at band 127, at the price of a steeper middle at band 0.
-xrctl  tail  sctl  vss   rppd w=1u l=11.4u b=0 $ 3 kOhm, 35 mV at the top band
-xrmid  tail  smid  vss   rppd w=1u l=11.4u b=0
-xmctl  vss   vctrl sctl  sctl  sg13_hv_pmos w=48u l=0.9u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u $ weak inversion at 3 to 12 uA a side; full steer within 0.2 V of vmid at band 12; own well
-xmmid  ifine vmid  smid  smid  sg13_hv_pmos w=48u l=0.9u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u $ the vmid side feeds the ring, so ifine rises with vctrl
+xrctl  tail  sctl  vss   rppd w=0.5u l=40u b=0 $ 21 kOhm, 0.42 V at the whole tail, so the window uses about three quarters of the range
+xrmid  tail  smid  vss   rppd w=0.5u l=40u b=0
+xmctl  dctl  vctrl sctl  sctl  sg13_hv_pmos w=24u l=0.9u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ weak inversion, 1/gm about a tenth of the degeneration; own well
+xmmid  dmid  vmid  smid  smid  sg13_hv_pmos w=24u l=0.9u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ ib falls as vctrl falls
 
-xw_tail tail vss cparasitic c=2f $ wire estimate, 20 um
-xw_sctl sctl vss cparasitic c=1f $ wire estimate, 10 um
-xw_smid smid vss cparasitic c=1f $ wire estimate, 10 um
+* ia and ib folded into sinks under the gain cell's diodes
+xqcd   dctl  dctl  vss   vss   npn13G2 Nx=1 $ holds the pair's drains near 0.75 V, so the pair stays saturated down to 0.3 V
+xqco   cella dctl  vss   vss   npn13G2 Nx=1
+xqmd   dmid  dmid  vss   vss   npn13G2 Nx=1
+xqmo   cellb dmid  vss   vss   npn13G2 Nx=1
+
+* ------------------------------------------------------------------------------
+* Gain cell
+* ------------------------------------------------------------------------------
+* The emitters sit near 0.9 V, which leaves the ring's iband sink out of
+* saturation down to 2.375 V at -40 C.
+xqda   vdd25 vdd25 cella vss npn13G2 Nx=1 $ diode carrying ia
+xqdb   vdd25 vdd25 cellb vss npn13G2 Nx=1 $ diode carrying ib
+xqout  fold  cella iband vss npn13G2 Nx=1 $ iband ib / (ia + ib)
+xqdump vdd25 cellb iband vss npn13G2 Nx=1 $ iband ia / (ia + ib)
+
+* ------------------------------------------------------------------------------
+* Output mirror, 4 : 9
+* ------------------------------------------------------------------------------
+xmfold fold  fold  vdd25 vdd25 sg13_hv_pmos w=4u l=0.9u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2x min L against flicker; its pole stays above 100 MHz at band 0
+xmfine ifine fold  vdd25 vdd25 sg13_hv_pmos w=4u l=0.9u ng=1 m=9 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 9/4 sets the fine range, 9 to 11 % either side at the loop band
+
+xw_gref  gref  vss cparasitic c=2f $ wire estimate, 20 um
+xw_tail  tail  vss cparasitic c=2f $ wire estimate, 20 um
+xw_sctl  sctl  vss cparasitic c=1f $ wire estimate, 10 um
+xw_smid  smid  vss cparasitic c=1f $ wire estimate, 10 um
+xw_cella cella vss cparasitic c=2f $ wire estimate, 20 um
+xw_cellb cellb vss cparasitic c=2f $ wire estimate, 20 um
+xw_fold  fold  vss cparasitic c=2f $ wire estimate, 20 um
 .ends vtoi
