@@ -8,7 +8,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
 MEAS_SOURCES = tools/meas/waveform.cpp
 MEAS_HEADERS = tools/meas/waveform.hpp
 
-.PHONY: all tools tables test test-meas test-vco test-drift clean
+.PHONY: all tools tables test test-meas test-vco test-drift test-loop clean
 
 all: tools
 
@@ -47,7 +47,10 @@ test-vco:
 test-drift:
 	benches/drift/test-drift
 
-test: test-meas test-vco test-drift
+test-loop:
+	benches/loop/test-settings
+
+test: test-meas test-vco test-drift test-loop
 
 clean:
 	rm -rf build

@@ -28,11 +28,22 @@ Table 2 lists the frequencies of three bands at the typical process and supplies
 | 10 (found at -40 C) | 2.836, 3.197, 3.541 | 2.969, 3.295, 3.606 | 3.249, 3.533, 3.805 |
 
 ## 4. Fix
-The design is not changed yet. Two changes are needed:
-- The ring needs a bias whose temperature slope cancels the drift. Within one temperature the frequency follows the tail current as about I^0.89 (band 8, 27 C). From that slope, the tail current at tt should rise by about 30% from -40 to 125 C rather than 47%, an estimate that has not been simulated. At the fast process band 0 must also come down by at least 11.5% at 125 C, which brings its frequency at 0.30 V below 3.2 GHz.
-- The sequencer must return to the band search after loss of lock in run.
+Two directions were tried on the drift bench, each with the linear vtoi of vtoi-gain-at-vmid.md. Table 3 lists their margins, where each figure is margin_pct of benches/drift/run on the schematic.
 
-With both in place, margin_pct from benches/drift/run must be positive at every corner.
+| Design | slow | fast | tt |
+|---|---|---|---|
+| B: a Vbe/rppd share of 20 % in the DAC reference (reference +29 % from -40 to 125 C instead of +46 %), vtoi output 2 : 1 | +1.863 % (bands 29, 36) | -4.547 % (bands 6, 0) | +6.748 % (bands 16, 15) |
+| A: drop reference from a copy of the DAC reference through rppd, vtoi output 2 : 1 | -1.489 % (bands 29, 40) | +8.280 % (bands 3, 2) | not run |
+| A with a Vbe/rppd share of 6.5 % in the drop reference | -0.740 % (bands 29, 40) | +5.587 % (bands 3, 1) | not run |
+| A with a Vbe/rppd share of 18 % in the drop reference, vtoi output 9 : 4 (kept) | +2.709 % (bands 31, 39) | +2.662 % (bands 4, 0) | +7.978 % (bands 16, 17) |
+
+Direction B cannot hold both extremes. With the DAC reference flattened, the frequency still falls with temperature at slow (the band found cold is 7 bands below the band found hot) and rises at fast (6 bands the other way), so no share serves both. A wider fine range would be needed, and at fast the gain at the loop band is already 1.3 to 1.4 GHz/V against 1.5.
+
+Direction A is kept. The ring's drop reference is a copy of the DAC reference (xqsw) through xrtop, so the ratio of tail current to swing no longer follows the bias current. That alone leaves the frequency nearly flat at fast (+1.6 % for band 3 at vmid) but falling by about 9 % at slow, where the npn stages slow down more when hot. A Vbe/rppd share of the drop, which falls with temperature, lets the tail-to-swing ratio rise when hot and splits the difference. With an 18 % share and the vtoi output raised from 2 : 1 to 9 : 4 (fine range about 10 % either side), every corner holds with at least 2.66 % to spare. The DAC reference took 61 units instead of 46 to keep the band centres, and band 0 at 125 C and fast runs at 3.219 GHz at vmid, so at 0.30 V it lies below 3.0 GHz (band 4 found cold runs at 3.079 GHz at 0.30 V there, 9.6 % under its vmid frequency).
+
+The drift bench also measures the gain over 60 mV about the lock voltage found at the other extreme, against the gain over 60 mV about vmid. With the kept design the ratio is 0.992 at tt, 0.891 at slow and 0.921 at fast, against at least 0.5.
+
+The sequencer must still return to the band search after a loss of lock in run.
 
 ## 5. Runs
 The runs that made these figures are listed below. The hand runs called benches/vco/run at the tt, slow and fast process and supplies with a header copy whose .temp was replaced.
@@ -48,4 +59,13 @@ The runs that made these figures are listed below. The hand runs called benches/
 | benches/vco/run, band 0 at 0.30, 0.63 and 0.90 V, and at 0.30 and 0.90 V | fast process and supplies, 27 C and 125 C | band 0 when hot | 202 s |
 | benches/vco/run, bands 21 and 22 at 0.57 V | slow process and supplies, 27 C | band 22 at 27 C (3.180 GHz) | 59 s |
 
-Not run: the supply extremes at each process, the slow process when cold with the fast supplies and the reverse, mismatch, and a closed-loop run that warms the die while locked.
+Table 4 lists the drift bench runs of the fix, all on the schematic.
+
+| Run | Corner | What it gives | CPU |
+|---|---|---|---|
+| benches/drift/run, direction B | tt, slow, fast | table 3, first row | 271, 339, 247 s |
+| benches/drift/run, direction A | slow, fast | table 3, second row | 521, 417 s |
+| benches/drift/run, A with 6.5 % share | slow, fast | table 3, third row | 477, 422 s |
+| benches/drift/run, A with 18 % share (kept) | tt, slow, fast | table 3, last row, and the gain ratios | 660, 650, 506 s |
+
+The kept design's drift runs were made without the two 1 fF wire estimates of the Vbe loop's nodes (vbc, vbb), which were added afterwards. Not run: the supply extremes at each process, the slow process when cold with the fast supplies and the reverse, mismatch, and a closed-loop run that warms the die while locked.

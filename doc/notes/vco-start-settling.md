@@ -7,4 +7,4 @@ At the fast corner the ring's frequency keeps rising long after the ring starts.
 The replica loop's gate vg settles slowly after the ring starts. At band 0, fast, it sits 2 to 5 mV above its final level until about 6 ns and is still moving at 15 ns. The same slow loop limits the ring's response to vctrl steps (ring-fine-step-response.md).
 
 ## Fix
-Not fixed. The bench keeps the 4.5 to 7 ns window, which is what fits its CPU budget, so its frequencies at the fast corner read up to 1.1 % low. The error changes slowly with the tail current (1.1 % at band 0, 0.23 % at band 108), which moves a band step or a fine range by under 0.1 point. A faster replica loop would remove this error and the slow step response together.
+The bench now reads its window from 7 to 9.5 ns (transients of 9.6 ns). On a 25 ns transient of band 0 at 0.30 V at fast (the ring with the replica loop as now, during the temperature work), 2.5 ns windows read 2.3414 GHz from 2 ns, 2.3637 GHz from 4.5 ns and 2.3647 GHz from 7 ns, against 2.3645 GHz from 22 ns. At slow a 15 ns transient of the same point read 1.9043, 1.8793, 1.8822, 1.8812 and 1.8817 GHz from 2, 4.5, 7, 9.5 and 12 ns, so the old window read 0.13 % low after the replica loop's ringing and the new one within 0.03 %. The transients cost about a third more CPU than before.
