@@ -39,7 +39,7 @@ Two directions were tried on the drift bench, each with the linear vtoi of vtoi-
 
 Direction B cannot hold both extremes. With the DAC reference flattened, the frequency still falls with temperature at slow (the band found cold is 7 bands below the band found hot) and rises at fast (6 bands the other way), so no share serves both. A wider fine range would be needed, and at fast the gain at the loop band is already 1.3 to 1.4 GHz/V against 1.5.
 
-Direction A is kept. The ring's drop reference is a copy of the DAC reference (xqsw) through xrtop, so the ratio of tail current to swing no longer follows the bias current. That alone leaves the frequency nearly flat at fast (+1.6 % for band 3 at vmid) but falling by about 9 % at slow, where the npn stages slow down more when hot. A Vbe/rppd share of the drop, which falls with temperature, lets the tail-to-swing ratio rise when hot and splits the difference. With an 18 % share and the vtoi output raised from 2 : 1 to 9 : 4 (fine range about 10 % either side), every corner holds with at least 2.66 % to spare. The DAC reference took 61 units instead of 46 to keep the band centres, and band 0 at 125 C and fast runs at 3.219 GHz at vmid, so at 0.30 V it lies below 3.0 GHz (band 4 found cold runs at 3.079 GHz at 0.30 V there, 9.6 % under its vmid frequency).
+Direction A is kept. The ring's drop reference is a copy of the DAC reference (xqsw) through xrtop, so the ratio of tail current to swing no longer follows the bias current. That alone leaves the frequency nearly flat at fast (+1.6 % for band 3 at vmid) but falling by about 9 % at slow, where the npn stages slow down more when hot. A Vbe/rppd share of the drop, which falls with temperature, lets the tail-to-swing ratio rise when hot and splits the difference. With an 18 % share and the vtoi output raised from 2 : 1 to 9 : 4 (fine range about 10 % either side), every corner holds with at least 2.66 % to spare. The DAC reference took 61 units instead of 46 to keep the band centres, and band 0 at fast and 125 C runs at 3.219 GHz at vmid and 2.868 GHz at 0.30 V, under the 3.0 GHz that the band range needs there.
 
 The drift bench also measures the gain over 60 mV about the lock voltage found at the other extreme, against the gain over 60 mV about vmid. With the kept design the ratio is 0.992 at tt, 0.891 at slow and 0.921 at fast, against at least 0.5.
 
@@ -67,5 +67,6 @@ Table 4 lists the drift bench runs of the fix, all on the schematic.
 | benches/drift/run, direction A | slow, fast | table 3, second row | 521, 417 s |
 | benches/drift/run, A with 6.5 % share | slow, fast | table 3, third row | 477, 422 s |
 | benches/drift/run, A with 18 % share (kept) | tt, slow, fast | table 3, last row, and the gain ratios | 660, 650, 506 s |
+| benches/vco/run, band 0 at 0.30 and 0.63 V, header at 125 C | fast process and supplies, 125 C | band 0 when hot, kept design | 46 s |
 
 The kept design's drift runs were made without the two 1 fF wire estimates of the Vbe loop's nodes (vbc, vbb), which were added afterwards. Not run: the supply extremes at each process, the slow process when cold with the fast supplies and the reverse, mismatch, and a closed-loop run that warms the die while locked.

@@ -11,4 +11,16 @@ The steering and the scaling to the band were split. A pmos pair with a fixed ta
 
 The output ratio sets the fine range and with it the gain. With 7 : 4 the VCO bench gave 0.97 GHz/V at tt (band 8), 0.75 at slow (band 20) and 1.25 at fast (band 1) as the mean slope over the window, and fine ranges of 7.13, 6.53 and 7.55 % (run v1, schematic, fine range still centred at 0.60 V). The ratio was then raised to 9 : 4 for the temperature drift (drift-band-across-temperature.md), which the gain at fast, the highest, still allows. Table 1 lists the VCO bench with the final ring and vtoi, its fine range centred at vmid.
 
-@TABLE@
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Loop band, frequency at vmid | 17, 3.1905 GHz | 39, 3.2102 GHz | 4, 3.1877 GHz |
+| Gain over 0.57 to 0.63 V about vmid (0.54 to 0.60 V at slow, 0.60 to 0.66 V at fast) | 1.220 GHz/V | 0.993 GHz/V | 1.450 GHz/V |
+| Gain over 0.30 to 0.33 V | 1.222 GHz/V | 0.987 GHz/V | 1.451 GHz/V |
+| Gain over 0.87 to 0.90 V | 1.041 GHz/V | 0.814 GHz/V | 1.301 GHz/V |
+| Mean slope, 0.30 to 0.90 V | 1.190 GHz/V | 0.954 GHz/V | 1.429 GHz/V |
+| Fine range, worst side of worst band | 8.713 % (band 74) | 7.453 % (band 91) | 8.289 % (band 74) |
+| Band step, widest | 2.139 % | 2.027 % | 2.265 % |
+| Lowest and highest frequency | 2.053, 7.284 GHz | 1.721, 5.615 GHz | 2.456, 9.451 GHz |
+| CPU | 199 s | 291 s | 403 s |
+
+The gain stays inside 0.6 to 1.5 GHz/V across the window at every corner, and the highest, at fast, is 3 % under its limit. The loop bench's own ring runs, at vmid and 30 mV off it, gave 1.213, 0.994 and 1.444 GHz/V, from which it set icp and rz. All figures are from benches/vco/run at each corner on the schematic.
