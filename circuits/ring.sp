@@ -49,7 +49,7 @@ xs5    sw5   band5 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=32 as=0.68p ad=0.68p
 xs6    sw6   band6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=64 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * DAC sum mirror, 8 : 4 : 1
-xpsum  dlow  dlow vdd25 vdd25 sg13_hv_pmos w=4u l=0.9u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode, 52 to 190 uA at Vsg 0.95 to 1.2 V; 2x min L against flicker
+xpsum  dlow  dlow vdd25 vdd25 sg13_hv_pmos w=4u l=0.9u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode, 40 to 146 uA; 2x min L against flicker
 xptail ifine dlow vdd25 vdd25 sg13_hv_pmos w=4u l=0.9u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ half the DAC sum into the tail reference
 xpband bandr dlow vdd25 vdd25 sg13_hv_pmos w=4u l=0.9u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ an eighth of the DAC sum for iband
 
@@ -60,7 +60,7 @@ xw_dlow  dlow  vss cparasitic c=4f $ wire estimate, 40 um
 * Tail reference and iband
 * ------------------------------------------------------------------------------
 * vtoi adds its fine current straight into the tail reference diode.
-xqts  ifine ifine ets vss npn13G2 Nx=1 $ tail reference diode, 26 to 115 uA
+xqts  ifine ifine ets vss npn13G2 Nx=1 $ tail reference diode, 27 to 106 uA
 xrts  ets   vss   vss rppd w=1u l=7u b=0 $ 1.86 kOhm, 0.05 to 0.21 V of degeneration
 xqbd  bandr bandr vss vss npn13G2 Nx=1 $ iband mirror, 1 : 1
 xqbo  iband bandr vss vss npn13G2 Nx=1

@@ -47,16 +47,19 @@ yet, and every part not built yet, is listed in signoff/pending.
 | Loop start error, undershoot and settling | fb 311 ps early at the start; largest undershoot 39.8 ps tt, 20.3 ps slow, 87.9 ps fast; within 50 ps from 30 ns tt, 130 ns slow, 40 ns fast; 10 of 10 cycles in the lock window | at least 300 ps at the start | CI's `signoff run`, bench loop | schematic |
 | Settled phase offset, mean of the last ten cycles | -11.7 ps tt, -44.3 ps slow, -5.6 ps fast (fb early) | at most 25 ps planned (DR-24) | CI's `signoff run`, bench loop | schematic |
 | Loop run CPU and circuit time | 756 s tt (139 ns), 1141 s slow (242 ns), 1006 s fast (150 ns), plus 151 to 203 s of ring runs | 15 min aimed at, tt | CI's `signoff run`, bench loop | schematic |
-| Loop band, gain at vmid, vctrl preset | band 8 tt (3.191 GHz at vmid, 2.26 GHz/V, 0.604 V), 21 slow (3.216 GHz, 1.31 GHz/V, 0.558 V), 1 fast (3.226 GHz, 3.71 GHz/V, 0.623 V) | | ring runs of the loop bench in CI | schematic |
-| Lowest band, lowest frequency | 2.471 GHz tt, 2.251 GHz slow, 2.746 GHz fast | at most 3.0 GHz | `signoff sim signoff/pewter.toml vco --corner C` | schematic |
-| Highest band, highest frequency | 8.149 GHz tt, 6.972 GHz slow, 10.164 GHz fast | at least 3.4 GHz | same runs | schematic |
-| Fine range, worst side of worst band | 7.65 % tt, 6.02 % slow, 6.91 % fast | at least 6 % | same runs | schematic |
-| Band step, widest | 1.92 % tt, 1.57 % slow, 2.36 % fast | at most 3 % | same runs | schematic |
-| VCO gain at the VCO bench's loop band (nearest 3.2 GHz at 0.60 V), mean slope from 0.30 to 0.90 V | 1.04 GHz/V tt (band 8), 0.80 GHz/V slow (band 19), 1.38 GHz/V fast (band 2); the slope at vmid is steeper, 2.26 GHz/V at tt from band 8 at 0.60 and 0.63 V (the loop bench's ring runs), and the VCO bench does not print it yet | 0.6 to 1.5 GHz/V planned | same runs; the slope at vmid from the loop bench in CI | schematic |
-| VCO bench CPU | 249 s tt, 415 s slow, 670 s fast alone; 360 s, 471 s and 736 s in CI beside the other benches | about 10 min | same runs, and CI's `signoff run` | schematic |
+| Loop band, gain at vmid, vctrl preset | band 17 tt (3.191 GHz at vmid, 1.213 GHz/V, 0.607 V), 39 slow (3.212 GHz, 0.994 GHz/V, 0.558 V), 4 fast (3.188 GHz, 1.444 GHz/V, 0.639 V) | | ring runs of `benches/loop/run C` by hand | schematic |
+| Pump current and zero resistor set from that gain, design crossover and damping | icp 6, rz 2 tt (6.34 MHz, 1.55); icp 8, rz 2 slow (6.68 MHz, 1.59); icp 5, rz 2 fast (6.46 MHz, 1.56) | crossover 5 to 8 MHz | same runs | schematic |
+| Lowest band, lowest frequency | 2.053 GHz tt, 1.721 GHz slow, 2.456 GHz fast | at most 3.0 GHz | `benches/vco/run C` by hand | schematic |
+| Highest band, highest frequency | 7.284 GHz tt, 5.615 GHz slow, 9.451 GHz fast | at least 3.4 GHz | same runs | schematic |
+| Fine range about vmid, worst side of worst band | 8.71 % tt, 7.45 % slow, 8.29 % fast | at least 6 % | same runs | schematic |
+| Band step, widest | 2.14 % tt, 2.03 % slow, 2.27 % fast | at most 3 % | same runs | schematic |
+| VCO gain at the VCO bench's loop band (nearest 3.2 GHz at vmid), over 60 mV about vmid, then 0.30 to 0.33 V and 0.87 to 0.90 V | 1.22, 1.22 and 1.04 GHz/V tt (band 17); 0.99, 0.99 and 0.81 GHz/V slow (band 39); 1.45, 1.45 and 1.30 GHz/V fast (band 4) | 0.6 to 1.5 GHz/V planned | same runs | schematic |
+| VCO bench CPU | 199 s tt, 291 s slow, 403 s fast, three corners side by side | about 10 min | same runs | schematic |
 | Hold: vctrl excursion over 8 us | 0.026 mV tt, 0.100 mV slow, 0.030 mV fast | at most 10 mV | `signoff sim signoff/pewter.toml hold --corner C` | schematic |
 | Bias outputs | 51.0 uA each | 50 uA nominal | benches/bias.sp, tt | schematic |
-| Temperature drift margin | -2.11 % tt, +5.27 % slow, -14.5 % fast | at least 0 | CI's `signoff run`, bench drift | schematic |
+| Temperature drift margin | +7.98 % tt, +2.71 % slow, +2.66 % fast | at least 0 | `benches/drift/run C` by hand | schematic |
+| Gain at the lock voltage found at the other temperature extreme, over the gain at vmid | 0.992 tt, 0.891 slow, 0.921 fast | at least 0.5 | same runs | schematic |
+| Drift bench CPU | 660 s tt, 650 s slow, 506 s fast | about 7 min | same runs | schematic |
 | Sampler sweep, largest code step | 12 codes tt, 7 codes fast | at most 1 | `benches/sweep/run C` | schematic |
 
 ## 3. Set-up
