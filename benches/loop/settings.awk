@@ -8,10 +8,13 @@
 # so R = 2 zeta^2 / (pi C1 fc) depends on neither Icp nor Kvco, and Icp then
 # follows from the gain. Both are rounded to the nearest code, with
 # Icp = 25 uA (icp + 1) and R = 2 kOhm (rz + 1). gain is in GHz/V.
+# The default damping of 1.75 gives the plan's rz 3 and keeps the pump
+# current low: at the slow corner the settled phase offset grew from -41.6 ps
+# at icp 5 to -54.6 ps at icp 8 (rz 2), past the 50 ps of the lock row.
 
 BEGIN {
-    if (crossover == "") crossover = 6.5e6
-    if (damping == "") damping = 1.6
+    if (crossover == "") crossover = 6.0e6
+    if (damping == "") damping = 1.75
     if (divide == "") divide = 32
     if (c1 == "") c1 = 40e-12
     if (gain !~ /^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$/ || gain + 0 <= 0) {

@@ -42,13 +42,13 @@ yet, and every part not built yet, is listed in signoff/pending.
 
 | Figure | Value | Limit | Run | From |
 |---|---|---|---|---|
-| Loop phase error, last ten cycles | 42.2 ps tt, 49.5 ps slow, 47.4 ps fast | at most 50 ps | CI's `signoff run`, bench loop | schematic |
-| VCO cycles per reference cycle | 32.007 tt, 31.999 slow, 32.020 fast | 31.97 to 32.03 | CI's `signoff run`, bench loop | schematic |
-| Loop start error, undershoot and settling | fb 311 ps early at the start; largest undershoot 39.8 ps tt, 20.3 ps slow, 87.9 ps fast; within 50 ps from 30 ns tt, 130 ns slow, 40 ns fast; 10 of 10 cycles in the lock window | at least 300 ps at the start | CI's `signoff run`, bench loop | schematic |
-| Settled phase offset, mean of the last ten cycles | -11.7 ps tt, -44.3 ps slow, -5.6 ps fast (fb early) | at most 25 ps planned (DR-24) | CI's `signoff run`, bench loop | schematic |
-| Loop run CPU and circuit time | 756 s tt (139 ns), 1141 s slow (242 ns), 1006 s fast (150 ns), plus 151 to 203 s of ring runs | 15 min aimed at, tt | CI's `signoff run`, bench loop | schematic |
+| Loop phase error, last ten cycles | 34.1 ps tt, 47.6 ps slow, 27.9 ps fast | at most 50 ps | `benches/loop/run C` by hand | schematic |
+| VCO cycles per reference cycle | 32.004 tt, 32.000 slow, 31.992 fast | 31.97 to 32.03 | same runs | schematic |
+| Loop start error, undershoot and settling | fb 311 ps early at the start; largest undershoot 34.1 ps tt, 48.0 ps slow, 27.9 ps fast; within 50 ps from 50 ns tt, 150 ns slow, 50 ns fast; 10 of 10 cycles in the lock window | at least 300 ps at the start | same runs | schematic |
+| Settled phase offset, mean of the last ten cycles | +5.5 ps tt, -41.6 ps slow, +13.0 ps fast (negative: fb early) | at most 25 ps planned (DR-24) | same runs | schematic |
+| Loop run CPU and circuit time | 497 s tt (158 ns), 777 s slow (262 ns), 623 s fast (156 ns), plus 99 to 141 s of ring runs | 15 min aimed at, tt | same runs, three corners side by side | schematic |
 | Loop band, gain at vmid, vctrl preset | band 17 tt (3.191 GHz at vmid, 1.213 GHz/V, 0.607 V), 39 slow (3.212 GHz, 0.994 GHz/V, 0.558 V), 4 fast (3.188 GHz, 1.444 GHz/V, 0.639 V) | | ring runs of `benches/loop/run C` by hand | schematic |
-| Pump current and zero resistor set from that gain, design crossover and damping | icp 6, rz 2 tt (6.34 MHz, 1.55); icp 8, rz 2 slow (6.68 MHz, 1.59); icp 5, rz 2 fast (6.46 MHz, 1.56) | crossover 5 to 8 MHz | same runs | schematic |
+| Pump current and zero resistor set from that gain, design crossover and damping | icp 4, rz 3 tt (6.03 MHz, 1.74); icp 5, rz 3 slow (5.93 MHz, 1.73); icp 3, rz 3 fast (5.75 MHz, 1.70) | crossover 5 to 8 MHz | same runs | schematic |
 | Lowest band, lowest frequency | 2.053 GHz tt, 1.721 GHz slow, 2.456 GHz fast | at most 3.0 GHz | `benches/vco/run C` by hand | schematic |
 | Highest band, highest frequency | 7.284 GHz tt, 5.615 GHz slow, 9.451 GHz fast | at least 3.4 GHz | same runs | schematic |
 | Fine range about vmid, worst side of worst band | 8.71 % tt, 7.45 % slow, 8.29 % fast | at least 6 % | same runs | schematic |
