@@ -59,7 +59,7 @@ yet, and every part not built yet, is listed in signoff/pending.
 | Bias outputs | 51.0 uA each | 50 uA nominal | benches/bias.sp, tt | schematic |
 | Temperature drift margin | +7.98 % tt, +2.71 % slow, +2.66 % fast | at least 0 | `benches/drift/run C` by hand | schematic |
 | Gain at the lock voltage found at the other temperature extreme, over the gain at vmid | 0.992 tt, 0.891 slow, 0.921 fast | at least 0.5 | same runs | schematic |
-| Drift bench CPU | 660 s tt, 650 s slow, 506 s fast | about 7 min | same runs | schematic |
+| Drift bench CPU | 640 s tt, 614 s slow, 518 s fast, three corners side by side | about 7 min | same runs | schematic |
 | Sampler sweep, largest code step | 12 codes tt, 7 codes fast | at most 1 | `benches/sweep/run C` | schematic |
 
 ## 3. Set-up

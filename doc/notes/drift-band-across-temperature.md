@@ -66,7 +66,7 @@ Table 4 lists the drift bench runs of the fix, all on the schematic.
 | benches/drift/run, direction B | tt, slow, fast | table 3, first row | 271, 339, 247 s |
 | benches/drift/run, direction A | slow, fast | table 3, second row | 521, 417 s |
 | benches/drift/run, A with 6.5 % share | slow, fast | table 3, third row | 477, 422 s |
-| benches/drift/run, A with 18 % share (kept) | tt, slow, fast | table 3, last row, and the gain ratios | 660, 650, 506 s |
+| benches/drift/run, A with 18 % share (kept) | tt, slow, fast | table 3, last row, and the gain ratios | 640, 614, 518 s |
 | benches/vco/run, band 0 at 0.30 and 0.63 V, header at 125 C | fast process and supplies, 125 C | band 0 when hot, kept design | 46 s |
 
-The kept design's drift runs were made without the two 1 fF wire estimates of the Vbe loop's nodes (vbc, vbb), which were added afterwards. Not run: the supply extremes at each process, the slow process when cold with the fast supplies and the reverse, mismatch, and a closed-loop run that warms the die while locked.
+Not run: the supply extremes at each process, the slow process when cold with the fast supplies and the reverse, mismatch, and a closed-loop run that warms the die while locked.
