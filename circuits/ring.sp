@@ -91,9 +91,8 @@ xrprep vdd25 vrep  vss   rppd w=0.5u l=105u b=0 $ 54 kOhm
 * falls with the tail current at the lowest bands and rises toward the top
 * bands: xqvar adds drop in proportion to the tail current against the first,
 * and xpknee, which conducts as vg falls, takes drop back against the second.
-* Keep xpknee weak: a strong knee turns the replica loop over. Drop about
-* 1.0 V at band 0 at tt.
-xrtop  vdd25 vref  vss   rppd w=1u l=54.8u b=0 $ 14.1 kOhm, the Thevenin resistance of the earlier divider, so the shaping is unchanged
+* Keep xpknee weak: a strong knee turns the replica loop over.
+xrtop  vdd25 vref  vss   rppd w=1u l=54.8u b=0 $ 14.1 kOhm, which sets how far xqvar and xpknee move the drop
 xqsw   vref  ibias vss   vss   npn13G2 Nx=1 m=75 $ 63 uA at tt, 75 units of xqref
 xrvc   vdd25 vbc   vss   rppd w=0.5u l=150u b=0 $ 77 kOhm, about 12 uA into xqvb
 xqvb   vbc   vbb   vss   vss   npn13G2 Nx=1 $ holds Vbe across xrvb
