@@ -8,7 +8,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
 MEAS_SOURCES = tools/meas/waveform.cpp
 MEAS_HEADERS = tools/meas/waveform.hpp
 
-.PHONY: all tools tables test test-meas test-vco test-drift test-pump test-power clean
+.PHONY: all tools tables test test-meas test-vco test-drift test-loop test-pump test-power clean
 
 all: tools
 
@@ -47,13 +47,16 @@ test-vco:
 test-drift:
 	benches/drift/test-drift
 
+test-loop:
+	benches/loop/test-settings
+
 test-pump:
 	benches/pump/test-pump
 
 test-power:
 	benches/power/test-power
 
-test: test-meas test-vco test-drift test-pump test-power
+test: test-meas test-vco test-drift test-loop test-pump test-power
 
 clean:
 	rm -rf build
