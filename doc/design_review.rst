@@ -8,8 +8,8 @@ cases by hand. Their eight findings, DR-1 to DR-8, are answered below. Every fix
 was made in the architecture before any circuit was drawn, and no limit was
 eased. A second reading of the plan and the specification brought two more
 cases, DR-9 and DR-10, which were then run on the first transistor circuits.
-A review of the first closed loop brought DR-11 to DR-28. Those answered so
-far are in the table with the others.
+A review of the first closed loop brought DR-11 to DR-28, which are in the
+table with the others.
 
 1. Findings
 ================================================================================
@@ -37,11 +37,10 @@ marked *pending* is listed in signoff/pending under the key given.
        the code assembly takes the copy that the sampled d2 shows to be
        stable. The fine phase (ring bits, d1, d2) is unwrapped sample by
        sample.
-     - *Built:* the sampler sweep bench (benches/sweep/run, by hand), reference edge
-       stepped over one ck4 period in 5 ps steps, largest decoded step.
-       *Built:* the code assembly unit test (make test-code), counter delays
-       of 3.5 and 9.6 codes and a half-code skew on q2. *Pending:* the sweep
-       fails at tt and fast (key dr1-sweep).
+     - *Built:* the sampler sweep (bench sweep) at every corner, reference
+       walked over one ck4 period in quarter codes, rows sweep_step and
+       sweep_backward, and the code assembly unit test (make test-code).
+       *Pending:* the copy margin (key pewter:spec:sweep_margin, DR-12).
    * - DR-2
      - With bands at 2.4 to 4.8 GHz on the typical schematic and an
        extracted ring at 0.45 to 0.8 of it, the top band after extraction is
@@ -116,13 +115,11 @@ marked *pending* is listed in signoff/pending under the key given.
      - Held in the drift bench: 3.2 GHz lies 3.75% outside the fine range at
        tt and 14.6% at fast, and 6.07% inside at slow. At the fast corner's
        process and supplies no band reaches 3.2 GHz at 125 C. A band found at
-       27 C at tt still holds at 125 C, by 1.0%. Not fixed yet: the ring
-       needs a bias whose temperature slope cancels the drift, and the
-       sequencer a new search after loss of lock.
+       27 C at tt still holds at 125 C, by 1.0%. The ring's fix is DR-15
+       and DR-25.
      - *Built:* the drift bench (bench drift, row drift_hold), which finds the
-       band at -40 and 125 C and checks each at the other extreme. *Pending:*
-       the row itself (key pewter:spec:drift_hold) and the search after loss
-       of lock (key logic).
+       band at -40 and 125 C and checks each at the other extreme.
+       *Pending:* the search after loss of lock (key drift-fix).
    * - DR-10
      - The divider bits d1 and d2 switch a latch delay or more after the
        ring phase wraps, so near a wrap a sample can pair the new ring phase
@@ -130,11 +127,12 @@ marked *pending* is listed in signoff/pending under the key given.
        has a second copy.
      - Blocks the monitor
      - Held in the sampler sweep: steps of up to 12 codes and 10 backward
-       steps at tt, 7 and 8 at fast, over one ck4 period (all 24 codes). Not
-       fixed yet: quadrature copies of d1 and d2, chosen by the next finer
-       phase, are the fix to try.
-     - *Built:* the sampler sweep bench (benches/sweep/run), run by hand
-       because it takes 37 to 48 min a corner. *Pending:* key dr1-sweep.
+       steps at tt, 7 and 8 at fast, over one ck4 period (all 24 codes).
+       Fixed by the master copies d1m and d2m and the fine-to-coarse
+       assembly of DR-12 and DR-28.
+     - *Built:* the sampler sweep (bench sweep) at every corner, rows
+       sweep_step and sweep_backward. *Pending:* the copy margin (key
+       pewter:spec:sweep_margin).
    * - DR-11
      - The code wraps every 32 VCO cycles, so one count per reference cycle
        reads 6.4 GHz as 3.2 GHz. A fast part whose lowest band is 2.4 GHz
@@ -146,6 +144,45 @@ marked *pending* is listed in signoff/pending under the key given.
        below 6.4 GHz, climbs from band 0 in steps of 16 and then refines by
        binary search.
      - *Pending:* the logic bench case with that tuning curve (key logic).
+   * - DR-12
+     - Near a d2 edge the code assembly decided the half by comparing q
+       with qn, which needs both steady from 1.94 codes before to 2.06
+       codes after the edge, while q changes 10.3 codes after a d2 edge at
+       tt and up to 14.7 at slow. At tt a rising edge near code 14.07
+       decoded 23 instead of 35, a -11 then +12 step.
+     - Blocks the monitor
+     - The code is resolved fine to coarse with one set of switch points
+       for every corner (code-fine-to-coarse.md): the ring state picks d1
+       or d1m, the position in the d1 period picks d2 or d2m, and the
+       24-code position picks q + 1, qn + 1 or q. d1m and d2m come from the
+       divider masters through resistor-loaded CML buffers (DR-28).
+     - *Built:* the code assembly unit test (make test-code), with the
+       copies at both ends of their windows, known answers with each copy
+       pair swapped and mid-rail bits used and unused; the sampler sweep
+       (bench sweep) at every corner, rows sweep_step and sweep_backward,
+       and a step of -12 codes on every word after a swallow. *Pending:*
+       the d1 margin, 0.50, 0.25 and 0.50 codes at tt, slow and fast in
+       hand runs against 1, because d1 is sampled within half a code of a
+       ring-state boundary (key pewter:spec:sweep_margin).
+   * - DR-13
+     - The count and window hold latch was a transmission gate into an
+       inverter, so a bit caught on its edge stayed at mid-rail for the
+       whole hold: 7 of 54 words unread in the tt slice, and early at
+       0.598 V for 5 ns in the tt loop run, which the loop measurement read
+       at ref + T/2 and counted as not early by 2 mV.
+     - Degrades the monitor and lock detection
+     - A clocked keeper in the hold cell, for count and window bits alike
+       (sampler-hold-keeper.md). The sweep fails a run in which a used bit
+       is read at mid-rail. loopmeas reads early and late in the middle of
+       the half in which the rising-edge latches hold, counts a level
+       between 20 % and 80 % of vdd as undefined, and prints
+       window_undefined beside window_cycles.
+     - *Built:* benches/sampler_edge.sp at tt, each input bisected onto its
+       latch's decision point, 0 of 72 reads at mid-rail (48 of 72 with the
+       old latch); the sweep's mid-rail count at every corner; meas_test in
+       make test with a mid-rail case, a detector holding the opposite
+       level in its tracking half, and unequal early and late counts; the
+       loop bench's window_cycles and window_undefined at every corner.
    * - DR-14
      - The VCO bench had no operating point at fast, band 12, vctrl
        0.63 V: the idle sampler and div2 give the deck no dc solution, and
@@ -159,6 +196,75 @@ marked *pending* is listed in signoff/pending under the key given.
      - *Built:* the VCO and loop benches at fast in CI's run. The band
        search's handling of a failed ring run was tried with a stand-in
        that fails at chosen bands, not with a real failure.
+   * - DR-15
+     - At tt the tail of band 8 at vmid rose from 243 to 356 uA (+47 %)
+       from -40 to 125 C and its frequency from 3.089 to 3.447 GHz, more
+       than half its fine range; at fast band 0 ran at 3.61 GHz at 0.30 V
+       at 125 C, so no band reached 3.2 GHz there.
+     - Loses lock over temperature
+     - The ring's drop reference is a copy of its DAC reference through
+       rppd with an 18 % Vbe/rppd share, so the ratio of tail current to
+       swing no longer follows the bias current (DR-25). The DAC reference
+       takes 61 units, so band 0 at fast and 125 C runs at 2.868 GHz at
+       0.30 V (drift-band-across-temperature.md).
+     - *Built:* row drift_hold at every corner (bench drift). *Pending:*
+       the sequencer's new band search after a loss of lock and its logic
+       bench case (key drift-fix).
+   * - DR-16
+     - The VCO bench centred each band's fine range at 0.60 V while vmid
+       is 0.57 V at slow and 0.63 V at fast, and its 4.5 to 7 ns window
+       read a start-up error of up to 0.13 % (slow, band 0, 0.30 V).
+     - Misreads a row
+     - The bench takes vmid = vdd/2 of the corner as the centre of every
+       band for the fine range, the band step, the anchors and the loop
+       band, and reads its transients from 7 to 9.5 ns, within 0.03 % of
+       the settled frequency (vco-start-settling.md).
+     - *Built:* row fine_range of the VCO bench at every corner;
+       benches/vco/test-summary in make test, with a case centred at
+       0.57 V.
+   * - DR-17
+     - At the slow corner, vdd 1.14 V, vctrl 0.9 V and icp 15, the up
+       current fell to 314 uA against 374 uA at 0.6 V, and the down current
+       followed it within 2.9 %, about 13 ps of static phase offset through
+       the 0.46 ns overlap.
+     - Moves bandwidth
+     - The up source, its reference diode and its replica doubled to 64 um
+       units (gm/ID 12 at icp 15), and the steering and replica switches to
+       24 um, so that the source keeps about 0.18 V at 0.9 V; the amplifier
+       and dump buffer tails doubled with the diode (pump-up-headroom.md).
+     - *Built:* bench pump at every corner, which prints up and down current
+       at 0.3, 0.6 and 0.9 V for icp 4 and 15 and the largest mismatch, row
+       pump_mismatch (at most 2 %). *Pending:* the row at slow, 2.01 % at
+       0.3 V and icp 15 in a hand run, set by the down source in triode and
+       the replica amplifier's offset (key pewter:spec:pump_mismatch).
+   * - DR-18
+     - The reference spur was estimated at tt alone with a fixed 1.5 GHz/V,
+       from a deck with hard-coded tt models and a filter at rz 6 whose
+       comment said rz 3; scaled to icp 15 and the slow corner it came to
+       about -32.5 dBc against -33 dBc.
+     - May miss spur
+     - The pump bench is a command bench at every corner with the corner's
+       models, the ring's gain at the loop band measured in the same run,
+       and the filter at rz 3. The ripple is taken in lock, interpolated to
+       the zero of the net charge between aligned and 40 ps late cycles, at
+       icp 4 and 15, and spur_dbc is the worse (pump-spur-in-lock.md).
+     - *Built:* bench pump, row spur, at every corner, and
+       benches/pump/test-pump in make test.
+   * - DR-19
+     - At the slow corner (2.375 V, 125 C) the output buffer's swing grew to
+       0.51 V per side and left xq3 and xq4 0.29 V of Vce, because both
+       tails followed the beta multiplier.
+     - Degrades the clock
+     - The output tail mirrors, at a tenth, a 150 uA reference set by
+       vdd25 - Vbe across rppd, and the output swing is 0.4 V
+       (outbuf-slow-saturation.md). The input stage stays on ibias, with
+       its pin network unchanged, because its swing sets no Vce of the
+       output pair; its loads went from 393 to 332 Ohm so that the ring
+       sees no more input capacitance than before.
+     - *Built:* bench outbuf at every corner prints the swing, the lowest
+       Vce of each output transistor and the input capacitance, with the
+       bias block on the pin and 50 fF per side (0.393 V swing and 0.399 V
+       of Vce at slow in a hand run). No row reads it.
    * - DR-20
      - Reading early in place of late in the window figure still passed
        meas_test, the VCO summary test was not in make test, the drift
@@ -189,20 +295,74 @@ marked *pending* is listed in signoff/pending under the key given.
        fast.
      - *Built:* the loop bench (bench loop) prints cpu_s, settle_ns,
        release_ghz and release_drift_pct at every corner.
+   * - DR-22
+     - Band 8 at tt had 2.23 GHz/V at vmid against 1.0 planned (3.71 GHz/V
+       at fast), so icp 4 and rz 3 put the crossover near 11 MHz.
+     - Moves bandwidth out of the trim window
+     - vtoi is a fixed-current pmos pair with 21 kOhm of degeneration a
+       side, whose split a translinear npn gain cell repeats on iband, and a
+       4 : 9 mirror returns it as ifine; the gain is nearly constant over
+       0.30 to 0.90 V at every band (vtoi-gain-at-vmid.md). The loop bench
+       sets icp and rz from the measured gain for 6 MHz and a damping of
+       1.75, which keeps rz at 3 (benches/loop/settings.awk,
+       loop-pump-current-offset.md).
+     - *Built:* the VCO bench prints the gain at vmid and at both ends of
+       the window at every corner; the loop bench prints icp, rz and the
+       design crossover; benches/loop/test-settings in make test.
+       *Pending:* no check yet that the loop's settling matches a loop of
+       that gain (the model's agreement row, key pewter:spec:agreement).
    * - DR-23
      - From a 440 ps start the tt loop undershot to -176 ps, where a linear
        model of the same loop gives -42 to -72 ps, and fb's period grew from
        308 to 327 ps after the first up pulse.
      - Degrades lock and the monitor
-     - Partly answered. Most of that undershoot was the frequency error at
-       the release (DR-21): from the preset start, which has none, the
-       undershoot after a 311 ps start is 40 ps at tt, 20 ps at slow and
-       88 ps at fast, read from the edge errors of CI's run. The ring's slow
-       answer to a large vctrl step, through the replica loop, is not
-       mended yet.
-     - *Built:* the loop bench prints undershoot_ps and phase_offset_ps
-       (the mean of the last ten cycles) at every corner. *Pending:* the
-       ring's step response (key ring-fine-step).
+     - Most of that undershoot was the frequency error at the release
+       (DR-21). The rest was traced with the pump, filter and ring nodes
+       saved in tt loop runs and a free-running ring run
+       (loop-ringing.md). The filter matches its model. The ring runs
+       4.8 MHz faster under the loop's clocks than free-running at the
+       same vctrl and creeps another 2.5 MHz in 110 ns, the counter's first
+       fb edge after reset is 35 ps late, and the ring delivers 85.5 of
+       110.5 ps in the first cycle after a large step. In the pump, dump
+       and nbias lag a one-sided pulse for about 3 ns, and the matched
+       switch drivers of DR-24 cut the dump kick in lock from 17 to 5 mV.
+       The ring and counter causes are not mended.
+     - *Built:* the loop bench prints undershoot_ps and phase_offset_ps at
+       every corner. *Pending:* the ring's step response (key
+       ring-fine-step).
+   * - DR-24
+     - The first tt loop settled at -31 ps (fb early), and CI's loop runs at
+       -11.7 ps at tt, -44.3 ps at slow and -5.6 ps at fast, while the pump
+       bench put its lock point within 1.2 ps of zero. Q_N leads Q by one
+       inverter in the kit flip-flop, the dn switch gates were the heavier
+       load, and fb's edges (67 ps at tt, 96 ps at slow) are slower than
+       ref's (48 ps).
+     - Moves the lock point
+     - Both switch pairs are driven from Q through matched drivers (an
+       inverter and an always-on transmission gate, then one inverter per
+       switch gate), ref and fb reach the flip-flops through equal buffers,
+       and the NMOS switches are as wide as the PMOS ones
+       (pump-lock-offset.md). The offset bench measures the lock point into
+       the filter with the loop's own edges.
+     - *Built:* the row phase_offset (loop.phase_offset_ps within -25 to
+       +25 ps at every corner) and the offset bench (bench offset) at
+       every corner.
+   * - DR-25
+     - With the bias drift flattened by a fixed Vbe/rppd share, slow band
+       22 found cold topped out 2.0 % below 3.2 GHz at 125 C and fast band
+       1 bottomed out 1.4 % above it, so no share held both.
+     - Loses lock over temperature
+     - Both directions were run on the drift bench by hand. A 20 % share in
+       the DAC reference gave +1.863 % at slow and -4.547 % at fast. The
+       drop reference taken from the DAC reference gave -1.489 % and
+       +8.280 %, and with an 18 % Vbe/rppd share of the drop and the fine
+       range at 9 to 11 % it held at both, so that design is kept
+       (drift-band-across-temperature.md). The drift bench prints the gain
+       about the lock voltage at the other extreme against the gain at
+       vmid.
+     - *Built:* row drift_hold and the project row drift_gain (at least
+       0.5) at every corner, bench drift; benches/drift/test-drift with the
+       lock voltage and gain cases.
    * - DR-26
      - The monitor's 12-code step leaves the lock window for up to 15
        cycles at the low-bandwidth settings (icp 2, rz 0 and 0.6 GHz/V: fb
@@ -215,3 +375,27 @@ marked *pending* is listed in signoff/pending under the key given.
      - *Pending:* the logic bench case with a step at icp 2, rz 0 and
        0.6 GHz/V, which must end with the band unchanged and the reading
        complete (key logic).
+   * - DR-27
+     - The 5 ps sweep took 2224 to 2908 s of CPU a corner, which in CI
+       would lengthen the critical path to 48 to 61 minutes against a
+       30-minute aim.
+     - Degrades margin
+     - In sign-off the sweep is one transient whose reference is two ck4
+       periods and a quarter code long, so 96 cycles walk all 24 codes in
+       quarter-code steps, followed by a swallow. The 5 ps walk is the make
+       target sweep-full.
+     - *Built:* bench sweep with rows sweep_step, sweep_backward and
+       sweep_margin at every corner, and CI's wall time per configuration.
+       *Not run:* the 5 ps walk on this design.
+   * - DR-28
+     - Emitter followers on d1m and d2m would put the input pair's emitters
+       at vdd25 - 2 Vbe, leaving the track transistor 0.24 V of Vce at the
+       slow-cold crossing against about 1.2 V for the other latches.
+     - Degrades the monitor
+     - div2 and div2s buffer their master outputs through resistor-loaded
+       pairs (1.75 kOhm, 0.2 mA), so d1m and d2m reach the sampler at the
+       level of d1 and d2 (sampler-master-copies.md).
+     - *Built:* the div2 and div2s benches at slow with the highest band's
+       clock, top frequency 8 GHz and clock to d1 49.4 ps before and after
+       (hand runs); the sweep's margins of d1m at every corner. *Not run:*
+       the slow-cold crossing.
