@@ -234,9 +234,10 @@ marked *pending* is listed in signoff/pending under the key given.
        and dump buffer tails doubled with the diode (pump-up-headroom.md).
      - *Built:* bench pump at every corner, which prints up and down current
        at 0.3, 0.6 and 0.9 V for icp 4 and 15 and the largest mismatch, row
-       pump_mismatch (at most 2 %). *Pending:* the row at slow, 2.01 % at
-       0.3 V and icp 15 in a hand run, set by the down source in triode and
-       the replica amplifier's offset (key pewter:spec:pump_mismatch).
+       pump_mismatch (at most 2 %). The slow corner's worst point is now at
+       0.3 V and icp 15, where the down source is in triode, and meets the
+       row by a small margin (1.974 % in a hand run with the 24 um NMOS
+       switches of DR-24).
    * - DR-18
      - The reference spur was estimated at tt alone with a fixed 1.5 GHz/V,
        from a deck with hard-coded tt models and a filter at rz 6 whose
