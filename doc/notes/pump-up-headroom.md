@@ -20,4 +20,4 @@ The table gives the pump bench's figures at icp 15 before and after the change (
 | Lock offset at icp 4 | -2.9 ps | 3.9 ps | 0.0 ps | 8.2 ps |
 
 ## Open
-At the slow corner the largest mismatch is now at vctrl 0.3 V and icp 15, 2.01 %, and it was 1.93 % there before the change. That point is set on the down side. The down source (L = 0.13 um, about 50 uA/um at icp 15) is in triode at 0.3 V, and the replica amplifier, with only its PMOS half working, leaves the replica 24 mV above vctrl. A larger up current there makes it slightly worse, so no size of the up source brings it under 2 %.
+At the slow corner the largest mismatch is now at vctrl 0.3 V and icp 15, 2.01 %, and it was 1.93 % there before the change. That point is set on the down side. The down source (L = 0.13 um, about 50 uA/um at icp 15) is in triode at 0.3 V, and the replica amplifier, with only its PMOS half working, leaves the replica 24 mV above vctrl. A larger up current there makes it slightly worse, so no size of the up source brings it under 2 %. With the NMOS steering switches at 24 um (pump-lock-offset.md) the same point reads 1.974 % at slow, 1.441 % at tt and 1.332 % at fast (hand runs of `benches/pump/run C`, schematic), inside the 2 % row by a small margin at slow.
