@@ -47,17 +47,9 @@ inside && $1 == ".ends" {
     next
 }
 
-inside && $1 ~ /^x/ {
-    block = substr($1, 2)
-    had = (block in high) || (block in low)
-    rename(2)
-    if (!had && ((block in high) || (block in low)))
-        order[++blocks] = block
-    print
-    next
-}
+inside && $1 ~ /^x/ { block = substr($1, 2) }
 
-inside && $1 == "+" && block != "" {
+inside && ($1 ~ /^x/ || ($1 == "+" && block != "")) {
     had = (block in high) || (block in low)
     rename(2)
     if (!had && ((block in high) || (block in low)))
