@@ -262,10 +262,11 @@ marked *pending* is listed in signoff/pending under the key given.
        its pin network unchanged, because its swing sets no Vce of the
        output pair; its loads went from 393 to 332 Ohm so that the ring
        sees no more input capacitance than before.
-     - *Built:* bench outbuf at every corner prints the swing, the lowest
-       Vce of each output transistor and the input capacitance, with the
-       bias block on the pin and 50 fF per side (0.393 V swing and 0.399 V
-       of Vce at slow in a hand run). No row reads it.
+     - *Built:* bench outbuf prints the swing, the lowest Vce of each
+       output transistor and the input capacitance, with the bias block on
+       the pin and 50 fF per side (0.393 V swing and 0.399 V of Vce at slow).
+       No row reads it, so CI does not run it: it was run by hand at every
+       corner with signoff sim.
    * - DR-20
      - Reading early in place of late in the window figure still passed
        meas_test, the VCO summary test was not in make test, the drift
@@ -346,8 +347,9 @@ marked *pending* is listed in signoff/pending under the key given.
        (pump-lock-offset.md). The offset bench measures the lock point into
        the filter with the loop's own edges.
      - *Built:* the row phase_offset (loop.phase_offset_ps within -25 to
-       +25 ps at every corner) and the offset bench (bench offset) at
-       every corner.
+       +25 ps at every corner), met in CI's run. The offset bench (bench
+       offset) read -2.5, -11.0 and +2.5 ps at tt, slow and fast in hand
+       runs with signoff sim; no row reads it, so CI does not run it.
    * - DR-25
      - With the bias drift flattened by a fixed Vbe/rppd share, slow band
        22 found cold topped out 2.0 % below 3.2 GHz at 125 C and fast band
@@ -386,8 +388,10 @@ marked *pending* is listed in signoff/pending under the key given.
        quarter-code steps, followed by a swallow. The 5 ps walk is the make
        target sweep-full.
      - *Built:* bench sweep with rows sweep_step, sweep_backward and
-       sweep_margin at every corner, and CI's wall time per configuration.
-       *Not run:* the 5 ps walk on this design.
+       sweep_margin at every corner, and CI's wall time per configuration
+       (34 min). In CI the sweep took 1001, 949 and 1277 s of CPU at tt,
+       slow and fast, over the 15 minutes planned at tt and fast. *Not
+       run:* the 5 ps walk on this design.
    * - DR-28
      - Emitter followers on d1m and d2m would put the input pair's emitters
        at vdd25 - 2 Vbe, leaving the track transistor 0.24 V of Vce at the

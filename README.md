@@ -33,39 +33,60 @@ divider bits on both reference edges for the monitor.
 
 ## 2. Results
 
-The table below gives the figures measured so far. Every figure comes from the
-schematic (first-cut transistor circuits with wire estimates from floorplan
-sketches), none from a model or an extracted layout, and each names the run
-that made it, either CI's `signoff run` (whose table lands in
-build/signoff/pewter/spec/table.md) or a hand run. Every limit that is not met
-yet, and every part not built yet, is listed in signoff/pending.
+The tables below give the figures measured so far, at the typical, slow and
+fast corners. Every figure comes from the schematic (transistor circuits with
+wire estimates from floorplan sketches), none from a model or an extracted
+layout. Unless the last column names a hand run, each comes from CI's
+`signoff run signoff/pewter.toml` on commit c91024e, whose table lands in
+build/signoff/pewter/spec/table.md. Every limit that is not met yet, and every
+part not built yet, is listed in signoff/pending.
 
-| Figure | Value | Limit | Run | From |
-|---|---|---|---|---|
-| Loop phase error, last ten cycles | 29.6 ps tt, 47.0 ps slow, 27.9 ps fast | at most 50 ps | hand runs `benches/loop/run C` after the matched pfd switch drivers | schematic |
-| VCO cycles per reference cycle | 32.012 tt, 32.020 slow, 31.998 fast | 31.97 to 32.03 | hand runs `benches/loop/run C` after the matched pfd switch drivers | schematic |
-| Loop start error, undershoot and settling | fb 311 ps early at the start; largest undershoot 65.6 ps tt, 58.3 ps slow, 99.8 ps fast; within 50 ps from 60 ns tt, 70 ns slow, 50 ns fast; 10 of 10 cycles in the lock window, none undefined | at least 300 ps at the start | hand runs `benches/loop/run C` after the matched pfd switch drivers | schematic |
-| Settled phase offset, mean of the last ten cycles | -6.4 ps tt, -2.9 ps slow, -2.9 ps fast (fb early) | -25 to +25 ps | hand runs `benches/loop/run C` after the matched pfd switch drivers | schematic |
-| Loop run CPU and circuit time | 534 s tt (169 ns), 724 s slow (182 ns), 686 s fast (160 ns), plus 83 to 133 s of ring runs, with up to ten other runs on the machine | 15 min aimed at, tt | hand runs `benches/loop/run C` after the matched pfd switch drivers | schematic |
-| Pump lock offset into the filter with the loop's ref and fb edges | +3.7 ps tt, -2.6 ps slow, +7.6 ps fast | | `signoff sim signoff/pewter.toml offset --corner C` | schematic |
-| Loop band, gain at vmid, vctrl preset | band 8 tt (3.191 GHz at vmid, 2.26 GHz/V, 0.604 V), 21 slow (3.216 GHz, 1.31 GHz/V, 0.558 V), 1 fast (3.226 GHz, 3.71 GHz/V, 0.623 V) | | ring runs of the loop bench in CI | schematic |
-| Lowest band, lowest frequency | 2.471 GHz tt, 2.251 GHz slow, 2.746 GHz fast | at most 3.0 GHz | `signoff sim signoff/pewter.toml vco --corner C` | schematic |
-| Highest band, highest frequency | 8.149 GHz tt, 6.972 GHz slow, 10.164 GHz fast | at least 3.4 GHz | same runs | schematic |
-| Fine range, worst side of worst band | 7.65 % tt, 6.02 % slow, 6.91 % fast | at least 6 % | same runs | schematic |
-| Band step, widest | 1.92 % tt, 1.57 % slow, 2.36 % fast | at most 3 % | same runs | schematic |
-| VCO gain at the VCO bench's loop band (nearest 3.2 GHz at 0.60 V), mean slope from 0.30 to 0.90 V | 1.04 GHz/V tt (band 8), 0.80 GHz/V slow (band 19), 1.38 GHz/V fast (band 2); the slope at vmid is steeper, 2.26 GHz/V at tt from band 8 at 0.60 and 0.63 V (the loop bench's ring runs), and the VCO bench does not print it yet | 0.6 to 1.5 GHz/V planned | same runs; the slope at vmid from the loop bench in CI | schematic |
-| VCO bench CPU | 249 s tt, 415 s slow, 670 s fast alone; 360 s, 471 s and 736 s in CI beside the other benches | about 10 min | same runs, and CI's `signoff run` | schematic |
-| Hold: vctrl excursion over 8 us | 0.0004 mV tt, 0.080 mV slow, 0.0006 mV fast | at most 10 mV | `signoff sim signoff/pewter.toml hold --corner C` | schematic |
-| Pump up against down current, largest over vctrl 0.30, 0.60 and 0.90 V at icp 4 and 15 | 1.46 % tt, 2.01 % slow, 1.35 % fast, each at icp 15 and 0.30 V | at most 2 % | `benches/pump/run C` | schematic |
-| Reference spur in lock with the ring's gain at the loop band, worse of icp 4 and 15 | -57.7 dBc tt, -55.4 dBc slow, -60.0 dBc fast, each at icp 15 | at most -33 dBc | same runs | schematic |
-| Pump bench CPU | pump deck 76 s tt, 101 s slow, 101 s fast, plus 74 s, 108 s and 115 s of ring runs | about 3 min plus the ring runs | same runs, tt under `signoff sim signoff/pewter.toml pump --corner tt` | schematic |
-| Bias outputs | 51.0 uA each | 50 uA nominal | benches/bias.sp, tt | schematic |
-| Temperature drift margin | -2.11 % tt, +5.27 % slow, -14.5 % fast | at least 0 | CI's `signoff run`, bench drift | schematic |
-| Sampler sweep, largest code step, backward steps | 1 code and none at tt, slow and fast | at most 1, none | `benches/sweep/run C` | schematic |
-| Sampler sweep, smallest copy margin (d1) | 0.50 codes tt, 0.25 slow, 0.50 fast | at least 1 code | same runs | schematic |
-| Sampler sweep across one swallow | -12 codes, every word, at tt, slow and fast | 12 codes | same runs | schematic |
-| Power at 3.2 GHz, monitor idle, loop in lock | 16.28 mW tt: vdd25 6.10 mA (15.26 mW), vdd 0.85 mA (1.02 mW), VCO at 3.195 GHz | at most 70 mW | `signoff sim signoff/pewter.toml power --corner tt` | schematic |
-| Output buffer into 50 fF, swing per side and lowest Vce of the output pair | 0.414 and 0.454 V tt, 0.393 and 0.399 V slow, 0.440 and 0.477 V fast | | `signoff sim signoff/pewter.toml outbuf --corner C` | schematic |
+| Figure | tt | slow | fast | Limit | Run |
+|---|---|---|---|---|---|
+| Loop phase error, last ten cycles | 46.2 ps | 36.9 ps | 31.4 ps | at most 50 ps | bench loop |
+| VCO cycles per reference cycle | 32.001 | 32.010 | 31.988 | 31.97 to 32.03 | bench loop |
+| Settled phase offset, mean fb - ref of the last ten cycles | +19.8 ps | -17.8 ps | +17.1 ps | -25 to +25 ps | bench loop |
+| Largest undershoot after a start with fb 311 ps early | 46.2 ps | 76.1 ps | 31.4 ps | | bench loop |
+| Time to stay within 50 ps, from the reference's start | 50 ns | 90 ns | 50 ns | | bench loop |
+| Lock window, cycles inside of the last ten, and undefined readings | 10, 0 | 10, 0 | 10, 0 | | bench loop |
+| Loop band, ring gain at vmid | 17, 1.214 GHz/V | 39, 0.993 GHz/V | 4, 1.446 GHz/V | | bench loop |
+| icp and rz set from that gain, design crossover and damping | 4, 3, 6.04 MHz, 1.74 | 5, 3, 5.93 MHz, 1.73 | 3, 3, 5.76 MHz, 1.70 | crossover 5 to 8 MHz | bench loop |
+| Loop run CPU, and the ring runs before it | 654 s, 144 s | 863 s, 189 s | 859 s, 143 s | 20 min planned | bench loop |
+| Lowest band, lowest frequency | 2.055 GHz | 1.721 GHz | 2.459 GHz | at most 3.0 GHz | bench vco |
+| Highest band, highest frequency | 7.281 GHz | 5.610 GHz | 9.447 GHz | at least 3.4 GHz | bench vco |
+| Fine range about vmid, worst side of worst band | 8.70 % | 7.45 % | 8.27 % | at least 6 % | bench vco |
+| Band step, widest | 2.14 % | 2.03 % | 2.27 % | at most 3 % | bench vco |
+| VCO gain at the loop band, at vmid and at the 0.30 V and 0.90 V ends | 1.22, 1.22, 1.04 GHz/V | 0.99, 0.98, 0.81 GHz/V | 1.45, 1.45, 1.30 GHz/V | 0.6 to 1.5 GHz/V planned | bench vco |
+| VCO bench CPU | 295 s | 381 s | 439 s | 10 min planned | bench vco |
+| Drift margin, 3.2 GHz inside the fine range of the band found at the other temperature end | +7.99 % | +2.65 % | +2.82 % | at least 0 | bench drift |
+| Gain at that band's lock voltage over its gain at vmid | 0.992 | 0.892 | 0.925 | at least 0.5 | bench drift |
+| Drift bench CPU | 821 s | 853 s | 675 s | 7 min planned | bench drift |
+| vctrl excursion over 8 us with hold asserted | 0.0005 mV | 0.081 mV | 0.0007 mV | at most 10 mV | bench hold |
+| Pump up against down current, largest at icp 4 and 15 over 0.30 to 0.90 V | 1.44 % | 1.97 % | 1.33 % | at most 2 % | bench pump |
+| Reference spur in lock with the ring's gain, worse of icp 4 and 15 | -56.8 dBc | -52.7 dBc | -58.3 dBc | at most -33 dBc | bench pump |
+| Pump bench CPU, and its ring runs | 87 s, 149 s | 109 s, 191 s | 138 s, 186 s | 3 min planned | bench pump |
+| Pump lock offset into the filter with the loop's ref and fb edges | -2.5 ps | -11.0 ps | +2.5 ps | | hand runs of `signoff sim signoff/pewter.toml offset --corner C`; no row reads this bench, so CI does not run it |
+| Sampler sweep, largest decoded step and backward steps | 1 code, 0 | 1 code, 0 | 1 code, 0 | at most 1, none | bench sweep |
+| Sampler sweep, smallest copy margin (d1) | 0.50 codes | 0.25 codes | 0.50 codes | at least 1 code, missed | bench sweep |
+| Sampler sweep across one swallow | -12 codes, 12 of 12 words | -12 codes, 12 of 12 words | -12 codes, 12 of 12 words | 12 codes | bench sweep |
+| Sampler sweep CPU | 1001 s | 949 s | 1277 s | 15 min planned, missed at tt and fast | bench sweep |
+| Power at 3.2 GHz, monitor idle, loop in lock | 17.89 mW | | | at most 70 mW | bench power |
+| Output buffer into 50 fF, swing and lowest Vce of the output pair | 0.414 V, 0.454 V | 0.393 V, 0.399 V | 0.440 V, 0.477 V | | hand runs of `signoff sim signoff/pewter.toml outbuf --corner C`; no row reads this bench, so CI does not run it |
+| Bias outputs | 51.0 uA each | | | 50 uA nominal | hand run of benches/bias.sp |
+
+The power bench splits the 17.89 mW at tt by block as the next table shows
+(vdd25 draws 6.66 mA and vdd 1.02 mA).
+
+| Block | Power | Block | Power |
+|---|---|---|---|
+| outbuf | 5.41 mW | bias | 1.06 mW |
+| div2s | 3.60 mW | pump | 0.30 mW |
+| div2 | 3.05 mW | counter | 0.18 mW |
+| ring | 2.97 mW | vtoi | 0.16 mW |
+| sampler, idle | 1.11 mW | pfd | 0.05 mW |
+
+CI took 34 min of wall time in `signoff run` on 8 cores, with the sampler
+sweep at fast the longest bench.
 
 ## 3. Set-up
 
