@@ -49,6 +49,7 @@ test-drift:
 
 test-loop:
 	benches/loop/test-settings
+	benches/loop/test-vce
 
 test-pump:
 	benches/pump/test-pump

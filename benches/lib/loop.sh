@@ -72,7 +72,11 @@ power_up() {
         deck "$loop_decks/deck.sp.in" "$folder/start.sp" "$@" RAMP_FROM=0 RAMP="$ramp" STOP="$snap" UIC=" uic" \
             OPTIONS="" HOLD=1 SNAP="${snap%n}e-9" SNAPSHOT=start.ic CONTROL="$loop_decks/start.ctl" \
             INITIAL=".ic v(xpll.vmid)={vdd / 2} v(xpll.xbias.xamp_cap.1)={vdd / 2} v(xpll.vctrl)={vdd / 2} v(xpll.xfilter.c1top)={vdd / 2} v(xpll.xfilter.xc1.1)={vdd / 2} v(xpll.xfilter.xc2.1)={vdd / 2}"
-        timed start && return 0
+        if timed start; then
+            # keep the device lines of the listing alone; the models make it 16 MB
+            grep -E '^ *[0-9]+ : q\.' "$folder/deck.listing" > "$folder/devices.txt" && rm -f "$folder/deck.listing"
+            return 0
+        fi
         cat "$folder/start.err" >&2
         grep -q "power-up stopped" "$folder/start.log" || return 1
         echo "$bench: power-up with a $ramp supply ramp stopped in the solver" >&2

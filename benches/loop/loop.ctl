@@ -126,3 +126,24 @@ let vctrl = v(xpll.vctrl)
 set wr_singlescale
 set wr_vecnames
 wrdata @TRACE@ ref fb vco early late vctrl
+
+* ------------------------------------------------------------------------------
+* Node voltages at four points of one VCO cycle, for the largest-Vce figure
+* ------------------------------------------------------------------------------
+let snap_time = time[length(time) - 1]
+wrnodev snap1.ic
+let snap_time = snap_time + 78e-12
+delete all
+stop when time > $&snap_time
+resume
+wrnodev snap2.ic
+let snap_time = snap_time + 78e-12
+delete all
+stop when time > $&snap_time
+resume
+wrnodev snap3.ic
+let snap_time = snap_time + 78e-12
+delete all
+stop when time > $&snap_time
+resume
+wrnodev snap4.ic

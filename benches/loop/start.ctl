@@ -2,6 +2,9 @@
 * start.ctl    Start run control: node voltages after power-up
 * ==============================================================================
 
+* Devices and their nodes, for the largest-Vce figure
+listing expand > deck.listing
+
 * Node voltages once the supplies are up
 run
 let reached = time[length(time) - 1]
