@@ -70,8 +70,8 @@ part not built yet, is listed in signoff/pending.
 | Sampler sweep, smallest copy margin (d1) | 0.50 codes | 0.25 codes | 0.50 codes | at least 1 code, missed | bench sweep |
 | Sampler sweep across one swallow | -12 codes, 12 of 12 words | -12 codes, 12 of 12 words | -12 codes, 12 of 12 words | 12 codes | bench sweep |
 | Sampler sweep CPU | 1001 s | 949 s | 1277 s | 15 min planned, missed at tt and fast | bench sweep |
-| Power at 3.2 GHz, monitor idle, loop in lock | 17.89 mW | | | at most 70 mW | bench power |
-| Output buffer into 50 fF, swing and lowest Vce of the output pair | 0.414 V, 0.454 V | 0.393 V, 0.399 V | 0.440 V, 0.477 V | | hand runs of `signoff sim signoff/pewter.toml outbuf --corner C`; no row reads this bench, so CI does not run it |
+| Power at 3.2 GHz, monitor idle, loop in lock, analog blocks alone (the logic is not built, so its power is left out) | 17.89 mW | | | at most 70 mW | bench power |
+| Output buffer into 50 fF each side, swing per side and lowest Vce of the output pair | 0.414 V, 0.454 V | 0.393 V, 0.399 V | 0.440 V, 0.477 V | | hand runs of `signoff sim signoff/pewter.toml outbuf --corner C`; no row reads this bench, so CI does not run it |
 | Bias outputs | 51.0 uA each | | | 50 uA nominal | hand run of benches/bias.sp |
 
 The power bench splits the 17.89 mW at tt by block as the next table shows
