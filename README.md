@@ -38,8 +38,10 @@ fast corners. Every figure comes from the schematic (transistor circuits with
 wire estimates from floorplan sketches), none from a model or an extracted
 layout. Unless the last column names a hand run, each comes from CI's
 `signoff run signoff/pewter.toml` on commit c91024e, whose table lands in
-build/signoff/pewter/spec/table.md. Every limit that is not met yet, and every
-part not built yet, is listed in signoff/pending.
+build/signoff/pewter/spec/table.md. CI's run on commit ab7b9b3, whose circuits
+are the same, gave every one of those figures again, and the new Vce row
+below. Every limit that is not met yet, and every part not built yet, is
+listed in signoff/pending.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -70,6 +72,7 @@ part not built yet, is listed in signoff/pending.
 | Sampler sweep, smallest copy margin (d1) | 0.50 codes | 0.25 codes | 0.50 codes | at least 1 code, missed | bench sweep |
 | Sampler sweep across one swallow | -12 codes, 12 of 12 words | -12 codes, 12 of 12 words | -12 codes, 12 of 12 words | 12 codes | bench sweep |
 | Sampler sweep CPU | 1001 s | 949 s | 1277 s | 15 min planned, missed at tt and fast | bench sweep |
+| Largest npn13G2 Vce in the closed loop, over one VCO cycle at the end of the run | 1.778 V (vtoi xqco) | 1.774 V | 1.825 V | at most 1.5 V, missed | bench loop, CI on ab7b9b3 |
 | Power at 3.2 GHz, monitor idle, loop in lock, analog blocks alone (the logic is not built, so its power is left out) | 17.89 mW | | | at most 70 mW | bench power |
 | Output buffer into 50 fF each side, swing per side and lowest Vce of the output pair | 0.414 V, 0.454 V | 0.393 V, 0.399 V | 0.440 V, 0.477 V | | hand runs of `signoff sim signoff/pewter.toml outbuf --corner C`; no row reads this bench, so CI does not run it |
 | Bias outputs | 51.0 uA each | | | 50 uA nominal | hand run of benches/bias.sp |
@@ -86,7 +89,8 @@ The power bench splits the 17.89 mW at tt by block as the next table shows
 | sampler, idle | 1.11 mW | pfd | 0.05 mW |
 
 CI took 34 min of wall time in `signoff run` on 8 cores, with the sampler
-sweep at fast the longest bench.
+sweep at fast the longest bench. The run on ab7b9b3 took 59 min, with hand
+runs of other benches sharing the cores for its first minutes.
 
 ## 3. Set-up
 
