@@ -83,7 +83,7 @@ xs2n   n2 0 cap_cmim w=2.83u l=2.83u
 .options method=trap
 .control
 set num_threads=1
-save v(p0) v(n0) v(p1) v(n1) i(vsup) @q.xring.xstage0.xqt.qnpn13g2[ic]
+save v(p0) v(n0) v(p1) v(n1) i(vsup) @q.xring.xstage0.xqt.qnpn13g2v[ic]
 tran 2p 15n 0 2p
 let vd = v(p0) - v(n0)
 
@@ -99,7 +99,7 @@ let freq_ghz = 10 / (tstop - tstart) / 1e9
 meas tran vhigh max v(p0) from=10n to=15n
 meas tran vlow  min v(p0) from=10n to=15n
 let swing_v = vhigh - vlow
-meas tran itail avg @q.xring.xstage0.xqt.qnpn13g2[ic] from=10n to=15n
+meas tran itail avg @q.xring.xstage0.xqt.qnpn13g2v[ic] from=10n to=15n
 let itail_ma = itail * 1000
 meas tran isup avg i(vsup) from=10n to=15n
 let supply_ma = -isup * 1000

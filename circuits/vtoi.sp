@@ -8,8 +8,8 @@
 * 0.3 to 0.9 V, splits its tail into ia (vctrl side) and ib (vmid side). A
 * translinear gain cell repeats that split on the band current: the ring sinks
 * iband from the cell's emitters, and the output side carries iband ib / (ia + ib).
-* The output mirror returns 9/4 of that as ifine, so ifine runs from about
-* 0.85 to 1.8 iband over the window whatever the band.
+* The output mirror returns 9/8 of that as ifine, so ifine runs from about
+* 0.43 to 0.9 iband over the window whatever the band.
 
 * ------------------------------------------------------------------------------
 * Reference and tail
@@ -29,26 +29,31 @@ xmctl  dctl  vctrl sctl  sctl  sg13_hv_pmos w=24u l=0.9u ng=1 as=8.16p ad=8.16p 
 xmmid  dmid  vmid  smid  smid  sg13_hv_pmos w=24u l=0.9u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ ib falls as vctrl falls
 
 * ia and ib folded into sinks under the gain cell's diodes
-xqcd   dctl  dctl  vss   vss   npn13G2 Nx=1 $ holds the pair's drains near 0.75 V, so the pair stays saturated down to 0.3 V
-xqco   cella dctl  vss   vss   npn13G2 Nx=1
-xqmd   dmid  dmid  vss   vss   npn13G2 Nx=1
-xqmo   cellb dmid  vss   vss   npn13G2 Nx=1
+xqcd   dctl  dctl  vss   vss   npn13G2v Nx=1 le=1u $ holds the pair's drains near 0.75 V, so the pair stays saturated down to 0.3 V
+xqco   cella dctl  vss   vss   npn13G2v Nx=1 le=1u
+xqmd   dmid  dmid  vss   vss   npn13G2v Nx=1 le=1u
+xqmo   cellb dmid  vss   vss   npn13G2v Nx=1 le=1u
 
 * ------------------------------------------------------------------------------
 * Gain cell
 * ------------------------------------------------------------------------------
 * The emitters sit near 0.9 V, which leaves the ring's iband sink out of
 * saturation down to 2.375 V at -40 C.
-xqda   vdd25 vdd25 cella vss npn13G2 Nx=1 $ diode carrying ia
-xqdb   vdd25 vdd25 cellb vss npn13G2 Nx=1 $ diode carrying ib
-xqout  fold  cella iband vss npn13G2 Nx=1 $ iband ib / (ia + ib)
-xqdump vdd25 cellb iband vss npn13G2 Nx=1 $ iband ia / (ia + ib)
+xqda   vdd25 vdd25 cella vss npn13G2v Nx=1 le=1u $ diode carrying ia
+xqdb   vdd25 vdd25 cellb vss npn13G2v Nx=1 le=1u $ diode carrying ib
+xqout  fold  cella iband vss npn13G2v Nx=1 le=1u $ iband ib / (ia + ib)
+xqdump vdd25 cellb iband vss npn13G2v Nx=1 le=1u $ iband ia / (ia + ib)
 
 * ------------------------------------------------------------------------------
-* Output mirror, 4 : 9
+* Output mirror, 16 : 18
 * ------------------------------------------------------------------------------
-xmfold fold  fold  vdd25 vdd25 sg13_hv_pmos w=4u l=0.9u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2x min L against flicker; its pole stays above 100 MHz at band 0
-xmfine ifine fold  vdd25 vdd25 sg13_hv_pmos w=4u l=0.9u ng=1 m=9 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 9/4 sets the fine range, 9 to 11 % either side at the loop band
+* Its gate was the slow node of the tuning path (44 to 90 MHz with 47 um2 of
+* gate at 2.6 to 9 uA). It now carries four times the current through 7 um2
+* of gate, and its pole lies above 1 GHz at band 0. The price is flicker
+* noise: the mirror's share of the fine current's noise rises about 2.6 times
+* in power for the same current ratio.
+xmfold fold  fold  vdd25 vdd25 sg13_hv_pmos w=1u l=0.45u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 to 37 uA at vmid
+xmfine ifine fold  vdd25 vdd25 sg13_hv_pmos w=1u l=0.45u ng=1 m=18 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 9/8 sets the fine range, 9 to 11 % either side at the loop band
 
 xw_gref  gref  vss cparasitic c=2f $ wire estimate, 20 um
 xw_tail  tail  vss cparasitic c=2f $ wire estimate, 20 um

@@ -33,19 +33,19 @@ xqd  ibias ibias vss vss npn13G2 Nx=1
 .ends div2
 
 * ------------------------------------------------------------------------------
-* sampler: two latch inputs per ring phase, 12 fF per side, idle
+* sampler: one always-on phase buffer per ring phase pair, 8 fF per side
 * ------------------------------------------------------------------------------
 .subckt sampler ref tap1 tap0 p0 n0 p1 n1 p2 n2 d1p d1n d2p d2n d1mp d1mn d2mp d2mn
 + q2 q1 q0 qn2 qn1 qn0 fb sample_en
 + code_r12 code_r11 code_r10 code_r9 code_r8 code_r7 code_r6 code_r5 code_r4 code_r3 code_r2 code_r1 code_r0
 + code_f12 code_f11 code_f10 code_f9 code_f8 code_f7 code_f6 code_f5 code_f4 code_f3 code_f2 code_f1 code_f0
 + early late ibias vdd25 vdd vss
-xc0p p0  vss cap_cmim w=2.83u l=2.83u
-xc0n n0  vss cap_cmim w=2.83u l=2.83u
-xc1p p1  vss cap_cmim w=2.83u l=2.83u
-xc1n n1  vss cap_cmim w=2.83u l=2.83u
-xc2p p2  vss cap_cmim w=2.83u l=2.83u
-xc2n n2  vss cap_cmim w=2.83u l=2.83u
+xc0p p0  vss cap_cmim w=2.31u l=2.31u
+xc0n n0  vss cap_cmim w=2.31u l=2.31u
+xc1p p1  vss cap_cmim w=2.31u l=2.31u
+xc1n n1  vss cap_cmim w=2.31u l=2.31u
+xc2p p2  vss cap_cmim w=2.31u l=2.31u
+xc2n n2  vss cap_cmim w=2.31u l=2.31u
 xcdp d1p vss cap_cmim w=2.83u l=2.83u
 xcdn d1n vss cap_cmim w=2.83u l=2.83u
 xqd  ibias ibias vss vss npn13G2 Nx=1

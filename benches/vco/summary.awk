@@ -7,9 +7,12 @@
 #   tran   BAND VCTRL F ITAIL SWING CYCLES STEPS   anchor of the interpolation, F in GHz
 #   point  BAND VCTRL F ITAIL SWING CYCLES STEPS   transient used as it is, never an anchor
 #   verify BAND VCTRL F ITAIL SWING CYCLES STEPS   transient at the lock voltage
+#   push_low, push_high (same fields)              loop band at vmid, vdd25 at
+#                                                  supply_low and supply_high
 # STEPS is the number of maximum time steps in one cycle.
 # Variables: mode (sweep, lock, loopband, points, fest, anchors, judge),
-# target (GHz), vmid (V, the centre of every band's fine range); band and
+# target (GHz), vmid (V, the centre of every band's fine range), supply_low
+# and supply_high (V, vdd25 of the push lines, needed in sweep mode); band and
 # vctrl for fest, count for anchors, rows (all or loop) for judge, and for
 # judge the fine range under which (fine_judge) and the band step over which
 # (step_judge) the worst band is run as a transient.
@@ -136,6 +139,17 @@ $1 == "tran" || $1 == "point" || $1 == "verify" {
     next
 }
 
+$1 == "push_low" || $1 == "push_high" {
+    if (NF != 8) fail("bad line: " $0)
+    b = number($2, "band"); v = number($3, "vctrl"); f = number($4, "frequency")
+    number($5, "current"); number($6, "swing"); c = number($7, "cycles"); st = number($8, "steps")
+    if (f <= 0 || c < 2) fail("no oscillation in: " $0)
+    if (st < 48.5) fail(sprintf("%.1f time steps a cycle in: %s", st, $0))
+    if ($1 in push_f) fail("two " $1 " lines")
+    push_f[$1] = f; push_b[$1] = b; push_v[$1] = v
+    next
+}
+
 { fail("unknown line: " $0) }
 
 END {
@@ -156,11 +170,12 @@ END {
         }
 
     # time step guide for run: an upper bound of the frequency of one point,
-    # 3 % above the interpolation inside the anchors, else 14 GHz per mA
+    # 3 % above the interpolation inside the anchors, else 18 GHz per mA (the
+    # buffered sampler lets band 19 at fast reach 15 GHz per mA)
     if (mode == "fest") {
         i = dc_of(band, vctrl, 0)
         if (i > 0 && anchors >= 2 && i >= anchor_i[1] && i <= anchor_i[anchors]) printf "%.4g\n", 1.03 * interp(i)
-        else if (i > 0) printf "%.4g\n", 1.4e4 * i
+        else if (i > 0) printf "%.4g\n", 1.8e4 * i
         else print 12
         exit 0
     }
@@ -329,11 +344,31 @@ END {
     print_gains()
     printf "vctrl_lock_v = %.4f\n", lock_v
     if (verify_seen) printf "f_lock_ghz = %.4f\n", verify_f
+    print_pushing()
     printf "swing_min_v = %.4f\n", swing_min
     printf "swing_max_v = %.4f\n", swing_max
     printf "interp_check_pct = %.3f\n", 100 * check
     printf "interp_checks = %d\n", checked
     printf "anchors = %d\n", anchors
+}
+
+# frequency change of the loop band at vmid per volt of vdd25, and its size
+# against the gain at vmid
+function print_pushing(    k, tag, pushing) {
+    if (supply_low !~ /^[0-9.]+$/ || supply_high !~ /^[0-9.]+$/ || supply_high - supply_low <= 0)
+        fail("supply_low and supply_high missing or not rising: '" supply_low "', '" supply_high "'")
+    for (k = 0; k < 2; k++) {
+        tag = k ? "push_high" : "push_low"
+        if (!(tag in push_f)) fail("no " tag " point")
+        if (push_b[tag] != lb || sprintf("%.2f", push_v[tag]) != sprintf("%.2f", vmid))
+            fail(sprintf("%s point at band %d, %.2f V, not the loop band %d at vmid", tag, push_b[tag], push_v[tag], lb))
+    }
+    if (kvco_vmid <= 0) fail("gain at vmid not positive")
+    pushing = (push_f["push_high"] - push_f["push_low"]) / (supply_high - supply_low)
+    printf "f_supply_low_ghz = %.4f\n", push_f["push_low"]
+    printf "f_supply_high_ghz = %.4f\n", push_f["push_high"]
+    printf "pushing_ghz_per_v = %.4f\n", pushing
+    printf "pushing_ratio = %.4f\n", (pushing < 0 ? -pushing : pushing) / kvco_vmid
 }
 
 function print_gains() {
