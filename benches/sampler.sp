@@ -16,11 +16,14 @@
 * successive ring states, divider phases and counts. The 0.125-code shortfall
 * per edge pair cancels the 13 ps tap step added every cycle, which keeps each
 * sample in the middle of its ring state. The falling ref edge is delayed to
-* put the falling-edge samples mid-state too.
+* put the falling-edge samples mid-state too. The ring phases lead the
+* divider bits by the phase buffers' delay, so that the buffered phases are
+* sampled mid-state as well.
 .param period = {5n/(16 + 4.875/6)}
 .param code   = {period/6}
 .param start  = 31p
 .param fall   = 55p
+.param lead   = 35p
 .param high   = {vdd25}
 .param low    = {vdd25 - 0.35}
 .csparam code = {code}
@@ -38,12 +41,12 @@ Rbias  ibias 0 1meg
 * ==============================================================================
 * Ring-like phases and divider-like bits, 250 Ohm source impedance
 * ==============================================================================
-Vp0  sp0  0 pulse({low} {high} {start}          40p 40p {period/2-40p} {period})
-Vn0  sn0  0 pulse({high} {low} {start}          40p 40p {period/2-40p} {period})
-Vp1  sp1  0 pulse({low} {high} {start+code}     40p 40p {period/2-40p} {period})
-Vn1  sn1  0 pulse({high} {low} {start+code}     40p 40p {period/2-40p} {period})
-Vp2  sp2  0 pulse({low} {high} {start+2*code}   40p 40p {period/2-40p} {period})
-Vn2  sn2  0 pulse({high} {low} {start+2*code}   40p 40p {period/2-40p} {period})
+Vp0  sp0  0 pulse({low} {high} {start-lead}        40p 40p {period/2-40p} {period})
+Vn0  sn0  0 pulse({high} {low} {start-lead}        40p 40p {period/2-40p} {period})
+Vp1  sp1  0 pulse({low} {high} {start+code-lead}   40p 40p {period/2-40p} {period})
+Vn1  sn1  0 pulse({high} {low} {start+code-lead}   40p 40p {period/2-40p} {period})
+Vp2  sp2  0 pulse({low} {high} {start+2*code-lead} 40p 40p {period/2-40p} {period})
+Vn2  sn2  0 pulse({high} {low} {start+2*code-lead} 40p 40p {period/2-40p} {period})
 Vd1p sd1p 0 pulse({low} {high} {start+code}     40p 40p {period-40p}   {2*period})
 Vd1n sd1n 0 pulse({high} {low} {start+code}     40p 40p {period-40p}   {2*period})
 Vd2p sd2p 0 pulse({low} {high} {start+2*code}   40p 40p {2*period-40p} {4*period})
@@ -156,7 +159,8 @@ tran 1p 71n 0 6.25p
 * ------------------------------------------------------------------------------
 * Each bit is compared with its source at the sampling instant, 25 ps before
 * the track clock falls, and read 2.5 ns and 4.5 ns after its edge and 0.5 ns
-* after the opposite edge. A source still in its edge is not judged.
+* after the opposite edge. A ring bit is compared one phase buffer delay
+* earlier. A source still in its edge is not judged.
 set pos = ( sp0 sp1 sp2 sd1p sd2p sq0 sq1 sq2 sqn0 sqn1 sqn2 sd1mp sd2mp )
 set neg = ( sn0 sn1 sn2 sd1n sd2n half half half half half half sd1mn sd2mn )
 set rout = ( r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 )
@@ -175,6 +179,13 @@ let margin[9] = 0.5
 let margin[10] = 0.5
 let margin[11] = 0.3
 let margin[12] = 0.3
+let ring0 = v(p0) - v(n0)
+let buffered0 = v(x1.b0p) - v(x1.b0n)
+meas tran tin when ring0=0 rise=4
+meas tran tout when buffered0=0 rise=1 td=$&tin
+let lag = tout - tin
+let lag_ps = lag * 1e12
+echo "buffer_delay_ps = $&lag_ps"
 let checked = 0
 let skipped = 0
 let wrong = 0
@@ -196,8 +207,12 @@ while k lt 8
   while b lt 13
     let bi = b + 1
     set ix = "$&bi"
-    meas tran vp find v($pos[$ix]) at=$&inst
-    meas tran vn find v($neg[$ix]) at=$&inst
+    let at = inst
+    if b lt 3
+      let at = inst - lag
+    end
+    meas tran vp find v($pos[$ix]) at=$&at
+    meas tran vn find v($neg[$ix]) at=$&at
     let dv = vp - vn
     if abs(dv) lt margin[b]
       let skipped = skipped + 1

@@ -24,11 +24,13 @@ module code_assembly (
     // Switch points
     // -------------------------------------------------------------------------
     // Ring states are counted from the one entered when the sampled d1 rises.
-    // Over the corners d1 changes from -0.25 to 0.5 and d1m from 2.25 to
-    // 3.5; d1 is taken in states 1 to 4.
+    // The ring phases reach their latches through the sampler's phase
+    // buffers, so at tt and slow d1 changes from -0.75 to 0 and d1m from 2.5
+    // to 3.25, and the fast sweep keeps both at least 0.75 codes from these
+    // switch points; d1 is taken in states 1 to 3.
     localparam logic [2:0] D1_STATE  = 3'd1;
     localparam logic [2:0] D1_FROM   = 3'd1;
-    localparam logic [2:0] D1_UNTIL  = 3'd5;
+    localparam logic [2:0] D1_UNTIL  = 3'd4;
 
     // Codes of the d1 period, counted from the d1 rise. d2 changes from 0.5
     // to 1.75 and d2m from 6.5 to 7.75; d2 is taken from 4 to 9.

@@ -25,12 +25,13 @@ void expect(bool good, const std::string& what)
 // -----------------------------------------------------------------------------
 // Codes from an ideal VCO phase, in ring-stage codes
 // -----------------------------------------------------------------------------
-// The phase is 0 where p0 crosses upwards, so ring state 1 starts at 1, where
-// the sampled d1 rises in the design.
+// The phase is 0 where p0 crosses upwards, so ring state 1 starts at 1. The
+// sampler takes the ring phases through its phase buffers, so the sampled d1
+// rises in ring state 0, about half a code before state 1 starts.
 
 struct Dividers {
-    double d1_rise = 0.06;      // sampled d1 rises this late after ring state 1 starts
-    double d1_fall = 0.06;      // and falls this late after it starts again
+    double d1_rise = -0.6;      // sampled d1 rises this late after ring state 1 starts
+    double d1_fall = -0.1;      // and falls this late after it starts again
     double d1m_lead = 2.7;      // d1m leads d1
     double d2_at = 1.0;         // d2 changes this long after the d1 rise
     double d2m_lead = 5.7;      // d2m leads d2
@@ -366,11 +367,11 @@ void test_fold()
 }
 
 // Expected margins. Each is taken as a lower bound from quarter-code samples,
-// up to half a code low: d1 changes 0.06 codes into ring state 1 and is used
-// in states 2 to 5 (0.94), d1m changes at 4.36 and is used in states 0 and 1
-// (1.64), d2 at 2 and is used from 5 to 11 (3.0), d2m at 8.3 and is used from
-// 11 to 17 (2.7), q at 12.5 and 13 and is used from 19 to 31 (5.5), qn
-// 12 codes later and is used from 7 to 19 (5.5).
+// up to half a code low: d1 changes at 0.4 and 6.9 and is used in states 2 to
+// 4, from 2 to 5 (1.1), d1m changes at 3.7 and 4.2 and is used in states 5,
+// 0 and 1 (0.8), d2 at 2 and is used from 5 to 11 (3.0), d2m at 8.3 and is
+// used from 11 to 17 (2.7), q at 12.5 and 13 and is used from 19 to 31 (5.5),
+// qn 12 codes later and is used from 7 to 19 (5.5).
 bool near_below(double margin, double expected)
 {
     return margin <= expected + 1e-9 && margin >= expected - 0.5;
@@ -379,12 +380,12 @@ bool near_below(double margin, double expected)
 void test_margins()
 {
     Margins margins = sweep_margins(walk(Dividers(), 0.25, 100), 24);
-    const double expected[copies] = {0.94, 1.64, 3.0, 2.7, 5.5, 5.5};
+    const double expected[copies] = {1.1, 0.8, 3.0, 2.7, 5.5, 5.5};
     for (int copy = 0; copy < copies; ++copy)
         expect(near_below(margins.copy[copy], expected[copy]),
                std::string(copy_name(copy)) + " margin " + std::to_string(margins.copy[copy]) + ", " +
                    std::to_string(expected[copy]) + " expected");
-    expect(margins.smallest == margins.copy[copy_d1], "smallest margin is not d1's");
+    expect(margins.smallest == margins.copy[copy_d1m], "smallest margin is not d1m's");
 
     Dividers late;
     late.d2_at = 5.0;
@@ -395,11 +396,11 @@ void test_margins()
 
     // an early rise comes closer to the end of the span that uses d1
     Dividers early;
-    early.d1_rise = -0.44;
+    early.d1_rise = -1.44;
     margins = sweep_margins(walk(early, 0.25, 100), 24);
     expect(near_below(margins.copy[copy_d1], 0.56), "d1 margin of an early rise: " + std::to_string(margins.copy[copy_d1]));
     Dividers fall;
-    fall.d1_fall = -0.44;
+    fall.d1_fall = -1.44;
     margins = sweep_margins(walk(fall, 0.25, 100), 24);
     expect(near_below(margins.copy[copy_d1], 0.56), "d1 margin of an early fall: " + std::to_string(margins.copy[copy_d1]));
 }

@@ -28,3 +28,5 @@ The sampled d1 changes from 0.25 codes before to 0.5 codes after ring state 1 st
 The margin would reach about 1.25 codes if the d1 and d1m windows moved half a code (26 ps) later against the ring phases, so that they changed in the middle of a ring state. That takes a delay in the sampler's d1 and d1m paths, for example d1 through a buffer like d1m's and both buffers slowed, and the sweep at every corner again. It has not been made.
 
 The walk in 5 ps steps (`make sweep-full`) has not been run on this design.
+
+The sampler now takes the ring phases through its phase buffers, which move the sampled ring about half a code later against d1 and d1m, and d1 is taken in states 1 to 3 instead of 1 to 4 (see the note Sweep: buffered ring phases and the d1 switch point).
