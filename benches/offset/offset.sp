@@ -77,7 +77,10 @@ xload3    i3 i3 0 0 sg13_lv_nmos w=0.5u l=0.5u ng=1 m=8 as=0.17p ad=0.17p ps=1.6
 xload4    i4 i4 0 0 sg13_lv_nmos w=0.5u l=0.5u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ic v(vctrl)={vdd/2} v(xfilter.c1top)={vdd/2} v(vmid)={vdd/2}
-.options method=trap
+* Gear integration: with trap the time step collapsed at a switch edge for
+* some mismatch seeds (seed 8 stopped at 21.9 ns), and 1 TOhm shunts on
+* every node moved the failure to seed 7.
+.options method=gear
 .csparam half={vdd/2}
 
 .control

@@ -1,7 +1,7 @@
 # ==============================================================================
 # figures.awk    Pump mismatch, lock offset and reference spur
 # ==============================================================================
-# Reads the ngspice log (lines "static ICP LEVEL UP DOWN" in uA and "charge
+# Reads the ngspice logs (lines "static ICP LEVEL UP DOWN" in uA and "charge
 # ICP ALIGNED LATE" in C) and the vctrl waveforms ripple_icpN.dat (time,
 # voltage). Needs -v gain (GHz/V), fref (Hz), late_ps, and the windows from,
 # to, late_from and late_to (s), each a whole number of reference cycles.
@@ -19,6 +19,7 @@ BEGIN {
     pi = atan2(0, -1)
     split("4 15", codes, " ")
     split("300 600 900", levels, " ")
+    split("250 950", ends, " ")
 }
 
 # ------------------------------------------------------------------------------
@@ -100,6 +101,14 @@ END {
             lines = lines sprintf("mismatch_pct_icp%s_v%s = %.3f\n", codes[c], levels[l], mismatch)
         }
     lines = lines sprintf("mismatch_pct = %.3f\n", worst)
+
+    # just past the window's ends, printed for the margin and judged by no row
+    for (c = 1; c <= 2; c++)
+        for (l = 1; l <= 2; l++) {
+            key = codes[c] SUBSEP ends[l]
+            if (!(key in up)) fail("no static current at icp " codes[c] ", " ends[l] " mV")
+            lines = lines sprintf("mismatch_pct_icp%s_v%s = %.3f\n", codes[c], ends[l], 200 * (up[key] - down[key]) / (up[key] + down[key]))
+        }
 
     # In lock the net charge per cycle is zero. The lock offset is where the
     # charge crosses zero between the aligned and late runs, and the ripple

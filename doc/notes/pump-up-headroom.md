@@ -21,3 +21,5 @@ The table gives the pump bench's figures at icp 15 before and after the change (
 
 ## Open
 At the slow corner the largest mismatch is now at vctrl 0.3 V and icp 15, 2.01 %, and it was 1.93 % there before the change. That point is set on the down side. The down source (L = 0.13 um, about 50 uA/um at icp 15) is in triode at 0.3 V, and the replica amplifier, with only its PMOS half working, leaves the replica 24 mV above vctrl. A larger up current there makes it slightly worse, so no size of the up source brings it under 2 %. With the NMOS steering switches at 24 um (pump-lock-offset.md) the same point reads 1.974 % at slow, 1.441 % at tt and 1.332 % at fast (hand runs of `benches/pump/run C`, schematic), inside the 2 % row by a small margin at slow.
+
+The long-channel down source of pump-mismatch-sizing.md is saturated at vctrl 0.3 V at the slow corner, and the same point now reads 0.12 % (schematic, `signoff sim signoff/pewter.toml pump --corner slow`). The up source is now 4 x 80 um at L = 0.6 um with 48 um switches, and the largest point at the slow corner is 0.468 % at 0.9 V and icp 15.
