@@ -13,8 +13,8 @@ seconds() {
     awk -v t="$1" 'BEGIN {split(t, part, ":"); printf "%.1f", part[1] + part[2]}'
 }
 
-# controls: band, icp and rz from the logic through 1 kOhm, monitor idle,
-# tap 0, bias on
+# controls: band, icp and rz from the logic through 1 kOhm, no swallow,
+# sampling on as the monitor uses it, tap 0, bias on
 controls() {
     local bit value pair name
     for bit in 6 5 4 3 2 1 0; do
@@ -23,7 +23,7 @@ controls() {
         echo "rband$bit band${bit}_source band$bit 1k"
     done
     for pair in icp3:$(( icp >> 3 & 1 )) icp2:$(( icp >> 2 & 1 )) icp1:$(( icp >> 1 & 1 )) icp0:$(( icp & 1 )) \
-        rz2:$(( rz >> 2 & 1 )) rz1:$(( rz >> 1 & 1 )) rz0:$(( rz & 1 )) swallow:0 sample_en:0 tap1:0 tap0:0 pd:0; do
+        rz2:$(( rz >> 2 & 1 )) rz1:$(( rz >> 1 & 1 )) rz0:$(( rz & 1 )) swallow:0 sample_en:1 tap1:0 tap0:0 pd:0; do
         name=${pair%%:*}
         value=${pair##*:}
         echo "v$name ${name}_source 0 {$value * vdd}"
@@ -32,8 +32,8 @@ controls() {
 }
 
 # deck TEMPLATE OUT NAME=VALUE...: fill the placeholders, and the multi-line
-# blocks @CONTROLS@ and @CONTROL@ (from CONTROL=file). A pair given here
-# wins over the defaults after it.
+# blocks @CONTROLS@ and @CONTROL@ (from CONTROL=file[:file...], joined). A
+# pair given here wins over the defaults after it.
 deck() {
     local template=$1 out=$2 pair script="" control=/dev/null
     shift 2
@@ -41,11 +41,13 @@ deck() {
         HALF="$half" VDD="$SIGNOFF_VDD" PLL="$root/circuits/pll.sp" RESET="pwl(0 0 1u 0)" SAVE=""; do
         if [ "${pair%%=*}" = CONTROL ]; then
             control=${pair#*=}
+            control=${control//:/ }
         else
             script+="s|@${pair%%=*}@|${pair#*=}|g;"
         fi
     done
-    control=$(sed -e "$script" "$control")
+    # shellcheck disable=SC2086
+    control=$(cat $control | sed -e "$script")
     sed -e "$script" "$template" \
         | awk -v controls="$(controls)" -v control="$control" \
             '{ if ($0 == "@CONTROLS@") print controls; else if ($0 == "@CONTROL@") print control; else print }' > "$out"
