@@ -8,8 +8,9 @@ cases by hand. Their eight findings, DR-1 to DR-8, are answered below. Every fix
 was made in the architecture before any circuit was drawn, and no limit was
 eased. A second reading of the plan and the specification brought two more
 cases, DR-9 and DR-10, which were then run on the first transistor circuits.
-A review of the first closed loop brought DR-11 to DR-28, which are in the
-table with the others.
+A review of the first closed loop brought DR-11 to DR-28, and a review of
+the corners work brought DR-29 to DR-43, which are in the table with the
+others.
 
 1. Findings
 ================================================================================
@@ -404,3 +405,190 @@ marked *pending* is listed in signoff/pending under the key given.
        clock, top frequency 8 GHz and clock to d1 49.4 ps before and after
        (hand runs); the sweep's margins of d1m at every corner. *Not run:*
        the slow-cold crossing.
+   * - DR-29
+     - The loop run stopped at the first ten consecutive reference edges
+       within 50 ps and judged those same edges, so at tt the lock figure of
+       46.2 ps was the overshoot when the rule fired and the +19.8 ps offset
+       the mean of a decaying tail. Run 20 cycles longer, the same loop read
+       5.7 ps with an offset of -4.7 ps.
+     - Lock rows can fail only by time-out
+     - The run stops once ten consecutive edges lie within 3 ps of their own
+       mean, after the error first stays under 50 ps, and lock, count,
+       offset and residual are judged on those ten edges.
+     - *Pending:* the settling rule and its control test with a ringing
+       trace (key loop-settle). Until then the lock rows pass by the run's
+       own stop rule. With the repaired circuits and the long-channel pump
+       the ten edges of that rule are still in the tail of the overshoot,
+       and the offset they give misses at tt and fast (+32.8 and +25.7 ps,
+       key pewter:spec:phase_offset).
+   * - DR-30
+     - At tt the ring was released 6 MHz off its settled frequency and kept
+       getting faster at fixed vctrl by about 1200 ppm/us, and the first fb
+       edge after the counter's reset came 38 ps late, so the start error
+       was about -349 ps and not -311 ps.
+     - The loop start is not a pure phase step
+     - The idle latch input pairs, whose tails were off, worked as peak
+       detectors on the ring nodes: with the old sampler the ring ran
+       +1906 ppm/us over 12 to 92 ns at tt (sampler-idle-creep.md). The ring
+       now sees only the biased followers of the phase buffers, and the
+       latch tails never turn off.
+     - *Built:* bench pull prints the drift at release and 200 ns later,
+       +345 and +21 ppm/us at tt and -20 and +123 ppm/us at slow (hand
+       runs), unjudged because its estimate resolves about 100 ppm/us.
+       *Pending:* the residual settling at tt and the loop bench's start
+       error from the VCO's own phase (key loop-start).
+   * - DR-31
+     - At tt, band 17, vctrl steps of -10, +60 and +100 mV reached 61 to
+       67 % of their frequency change at 5 ns and all of it at 20 ns, about
+       -10 deg at 6 MHz. vtoi's vctrl-to-ifine response was -3 dB at 44 to
+       90 MHz, set by the fold mirror's gate.
+     - Degrades the loop and the model
+     - vtoi's output mirror is 16 : 18 of 1 um by 0.45 um devices, fed from
+       an iband of half the DAC sum, and the ring's tail reference runs at
+       twice its unit current (vtoi-tuning-bandwidth.md). The mirror's
+       share of the fine current's flicker noise rises about 2.6 times in
+       power. A 60 mV step at tt now reaches 78 % at 2 ns and 96 % at 5 ns
+       (-3.9 deg at 6 MHz); the lag left comes from the ring's replica
+       loop (ring-fine-step-response.md).
+     - *Built:* bench vtoi at every corner, project row tuning_bandwidth
+       (at least 300 MHz, worst of bands 0 to 127 at vmid).
+   * - DR-32
+     - The ring's stage tails sat at a Vce of 1.48 V at tt and 1.65 V at
+       the fast process, 125 C and 2.625 V, where their base current
+       reversed and was copied into every tail. Band 17 at tt moved by
+       0.51 GHz/V of vdd25, 0.42 of its gain.
+     - Degrades jitter and reliability
+     - The stage tails, tail reference, DAC, drop reference, iband mirror
+       and vtoi's sinks and gain cell are npn13G2v (vce_max 2.2 V), at the
+       kit's smallest size with ratios set by multiplicity
+       (ring-tail-breakdown.md). The base current is forward at every
+       corner and at the fast process and 125 C. The pushing fell to 0.19
+       of the gain at tt. What is left comes from the bias block's ibias
+       (+1.4 % from 2.375 to 2.625 V) and the DAC's PMOS mirror (+0.7 %),
+       which the drop reference does not follow.
+     - *Built:* the VCO bench prints pushing_ratio at every corner, project
+       row supply_pushing (at most 0.1). *Pending:* the row misses at
+       0.191, 0.165 and 0.218 (key pewter:spec:supply_pushing).
+   * - DR-33
+     - The ring at tt, band 17, 0.6 V, ran at 312.83 ps with sample_en low
+       and 308.66 ps with it high, a pull of 1.35 %, through the ring nodes.
+       No bench ran the ring with the sampler on.
+     - Breaks the band search and the monitor's step
+     - One always-on buffer per ring phase pair feeds its latches, the latch
+       tails stay on, and sample_en gates the latch clocks alone
+       (sampler-phase-buffers.md). The VCO, loop and power benches run the
+       sampler clocked by a real reference with sample_en high.
+     - *Built:* bench pull at every corner, project row sampler_pull (at
+       most 0.05 %): 0.0084 % at tt and 0.0134 % at slow in hand runs.
+   * - DR-34
+     - With the kit's mismatch models at slow over 12 seeds, up against down
+       current had a sigma of 8.5 % at icp 4 and 0.6 V (worst 16.6 %), and
+       the offset deck gave lock offsets of -72.1, -86.5 and -4.0 ps for
+       seeds 1 to 3. The down source was 2 um by 0.13 um.
+     - Moves the lock point
+     - Long-channel sources with a full-copy replica (down 4 x 50 um by
+       2 um, up 4 x 80 um by 0.6 um), 1 um by 2 um DAC units, a folded
+       replica amplifier with larger pairs, and 48 um switches with a
+       folded dump buffer, which hold the lock offset against the larger
+       source-node capacitance (pump-mismatch-sizing.md,
+       pump-source-node-charge.md).
+     - *Built:* pump_mismatch at every corner and the project row
+       pump_mismatch_seeds (12 fixed seeds at tt, static deck bench
+       pump_static, worst 1.156 % in a hand run). *Pending:* offset_seeds
+       (12 seeds of the offset deck, at most 25 ps), worst +25.8 ps at
+       seed 4 in hand runs (key pewter:spec:offset_seeds).
+   * - DR-35
+     - The sweep checks twelve settled words two reference cycles after one
+       swallow, at 20.7 to 22.1 codes of the 24-code window, never reads the
+       words of the swallowed cycle, and skips garbled words unjudged.
+     - Leaves the monitor's step unguarded
+     - Swallow at several positions of the walk and judge the step and the
+       garbled words.
+     - *Pending:* project rows swallow_step and garbled words in the sweep
+       bench (key swallow-rows).
+   * - DR-36
+     - d1 changes 0.25 to 0.5 code after a ring-state boundary and d1m 3
+       codes later, so over any switch point the best d1 copy margin is
+       0.85 code against the 1-code row.
+     - Degrades the monitor
+     - Remove the 0.25-code skew of the d1 and d1m latches, delay both
+       sampled copies by about 20 ps so they change mid-state, and move the
+       d1 switch point.
+     - *Pending:* one recorded attempt, judged by sweep_margin at every
+       corner (key pewter:spec:sweep_margin).
+   * - DR-37
+     - The drift margin is taken at the one position of 3.2 GHz that the
+       found band happens to have, and at each process's own supply. Half a
+       band step the other way, the slow margin falls from 2.65 % to about
+       1.2 %.
+     - Hides a band lost over temperature
+     - Take the margin at the worst position within a band step and at both
+       supply ends of each process.
+     - *Pending:* drift_hold with the worst position and both supply ends
+       (key drift-worst).
+   * - DR-38
+     - The pump delivers 7 to 18 % more charge per ps of phase error than
+       its static current (448.6 against 389.9 uA at slow and icp 15), and
+       the loop's icp and rz come from the static value.
+     - Biases the loop design
+     - Set the loop's settings and fit the model from the measured charge
+       slope, and find where the extra charge comes from.
+     - *Pending:* the loop bench's settings and printed design crossover
+       from the charge slope (key pump-charge).
+   * - DR-39
+     - The kit's npn13G2 has a vce_max of 1.6 V, and bringing the ring's
+       tails to 1.3 V by degeneration alone needs 1.28 V across the
+       resistor at band 127, where 2.375 V and -40 C leave about 0.9 V.
+     - Keeps the supply pushing
+     - The tails and every device that must match them are npn13G2v (DR-32).
+       The ring's and vtoi's npn13G2 stay at or under 1.11 V at every corner
+       and temperature end (drift bench operating points).
+     - *Built:* project rows npn_vce (the closed loop over one VCO cycle at
+       the end of its run) and npn_vce_drift (the drift bench's operating
+       points at band 0, 0.30 V and band 127, 0.90 V, at both temperature
+       ends), at every corner.
+   * - DR-40
+     - Clocked latches behind biased inputs would still pull the ring by
+       0.15 to 1.65 %. A differential pair fed straight from the ring, the
+       first buffer tried, still pulled it by 0.305 % at tt through Miller
+       charge set by the latches' state, and 0.128 % when neutralized.
+     - The monitor still moves the VCO
+     - Emitter followers, collectors at vdd25, sit between the ring and each
+       buffer pair, which is the master-copy buffer of div2 and div2s. The
+       window detector has its own clock gate, never gated.
+     - *Built:* row sampler_pull, as DR-33.
+   * - DR-41
+     - The loop costs 4.8 to 6.5 s of CPU per ns, so 20 minutes buys 185
+       to 250 ns, and on its time limit the control fell straight into the
+       measurements, so a loop ringing by 20 ps forever would still pass.
+     - A loop that never settles could pass
+     - The time limit is 30 minutes of CPU at the corner's rate, and a run
+       that reaches it fails lock and count and moves that corner to the
+       two-run form.
+     - *Pending:* with DR-29 (key loop-settle), with the control test of a
+       run that never settles.
+   * - DR-42
+     - Climbing until the count reaches its target and then bisecting
+       leaves the found band up to one full step above 3.2 GHz, while the
+       drift margin assumes at most half a step.
+     - Halves the drift margin
+     - The band search ends by counting the two bands either side of the
+       target and keeping the nearer.
+     - *Pending:* a logic bench case with the target just above a band's
+       centre (key logic).
+   * - DR-43
+     - The long-channel sources put about 5 pF on nbias, and the 1 pF
+       Miller loop then overshot 13 to 14 % at icp 0.
+     - The replica rings during the monitor's step
+     - The Miller capacitor is 1.5 pF and its zero resistor 9.6 kOhm
+       (pump-replica-compensation.md).
+     - *Built:* the pump bench prints the replica's settling to 1 mV and
+       its overshoot after a 50 mV vctrl step at icp 0 and 15, at every
+       corner (at most 124.8 ns and 4.0 % in hand runs). *Open:* in the
+       closed loop the long-channel pump delivers part of each large
+       correction up to three cycles late, and the loop overshoots to
+       +97 ps at tt against +64 ps with the behavioural pump: the idle
+       source charges dump during each error pulse, the dump buffer leaves
+       dump 15 to 20 mV off vctrl at the next pulses, and the source nodes
+       share that with vctrl (loop-pump-late-charge.md). The phase_offset row misses
+       at tt and fast meanwhile (key pewter:spec:phase_offset).
