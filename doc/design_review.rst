@@ -546,7 +546,10 @@ marked *pending* is listed in signoff/pending under the key given.
      - *Built:* project rows npn_vce (the closed loop over one VCO cycle at
        the end of its run) and npn_vce_drift (the drift bench's operating
        points at band 0, 0.30 V and band 127, 0.90 V, at both temperature
-       ends), at every corner.
+       ends), at every corner. *Pending:* both miss in the sampler, whose
+       latches and phase buffers reach 1.83 to 1.85 V in the loop and
+       1.74 to 1.76 V in the drift bench's points (keys
+       pewter:spec:npn_vce and pewter:spec:npn_vce_drift).
    * - DR-40
      - Clocked latches behind biased inputs would still pull the ring by
        0.15 to 1.65 %. A differential pair fed straight from the ring, the
