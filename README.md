@@ -36,49 +36,63 @@ divider bits on both reference edges for the monitor.
 The tables below give the figures measured so far, at the typical, slow and
 fast corners. Every figure comes from the schematic (transistor circuits with
 wire estimates from floorplan sketches), none from a model or an extracted
-layout. Unless the last column names a hand run, each comes from CI's
-`signoff run signoff/pewter.toml` on commit c91024e, whose table lands in
-build/signoff/pewter/spec/table.md. CI's run on commit ab7b9b3, whose circuits
-are the same, gave every one of those figures again, and the new Vce row
-below. Every limit that is not met yet, and every part not built yet, is
-listed in signoff/pending.
+layout. Unless the last column names a hand run, each comes from a run of
+`.ci/run` on commit da86a41, whose circuits are those of this commit, with
+the per-bench logs in build/signoff/pewter/spec/. That run shared the cores
+with other simulations, and some of its benches did not finish: vco at fast
+and pump at slow ran past their time limits, power at tt stopped converging
+(see the power row), and pull failed at tt and slow because its transients
+stopped too close to their last reading (pull-stop-time note). The vco, pump
+and pull figures at those corners are hand runs of
+`signoff sim signoff/pewter.toml BENCH --corner C` on this commit's benches.
+Every limit that is not met yet, and every part not built yet, is listed in
+signoff/pending.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Loop phase error, last ten cycles | 46.2 ps | 36.9 ps | 31.4 ps | at most 50 ps | bench loop |
-| VCO cycles per reference cycle | 32.001 | 32.010 | 31.988 | 31.97 to 32.03 | bench loop |
-| Settled phase offset, mean fb - ref of the last ten cycles | +19.8 ps | -17.8 ps | +17.1 ps | -25 to +25 ps | bench loop |
-| Largest undershoot after a start with fb 311 ps early | 46.2 ps | 76.1 ps | 31.4 ps | | bench loop |
-| Time to stay within 50 ps, from the reference's start | 50 ns | 90 ns | 50 ns | | bench loop |
+| Loop phase error, last ten cycles | 47.96 ps | 41.26 ps | 48.66 ps | at most 50 ps | bench loop |
+| VCO cycles per reference cycle | 32.005 | 32.004 | 32.010 | 31.97 to 32.03 | bench loop |
+| Phase offset, mean fb - ref of the last ten cycles (still in the overshoot's tail, loop-pump-late-charge note) | +32.8 ps | +19.2 ps | +25.7 ps | -25 to +25 ps, missed at tt and fast | bench loop |
+| Largest overshoot after a start with fb 311 ps early | +97.4 ps | +117.7 ps | +63.6 ps | | bench loop |
+| Time to stay within 50 ps, from the reference's start | 110 ns | 110 ns | 90 ns | | bench loop |
+| Ring frequency at release, from the probe run, and at release after the preset's move | 3.19574, 3.19999 GHz | 3.19712, 3.19995 GHz | 3.19216, 3.19995 GHz | | bench loop |
 | Lock window, cycles inside of the last ten, and undefined readings | 10, 0 | 10, 0 | 10, 0 | | bench loop |
-| Loop band, ring gain at vmid | 17, 1.214 GHz/V | 39, 0.993 GHz/V | 4, 1.446 GHz/V | | bench loop |
-| icp and rz set from that gain, design crossover and damping | 4, 3, 6.04 MHz, 1.74 | 5, 3, 5.93 MHz, 1.73 | 3, 3, 5.76 MHz, 1.70 | crossover 5 to 8 MHz | bench loop |
-| Loop run CPU, and the ring runs before it | 654 s, 144 s | 863 s, 189 s | 859 s, 143 s | 20 min planned | bench loop |
-| Lowest band, lowest frequency | 2.055 GHz | 1.721 GHz | 2.459 GHz | at most 3.0 GHz | bench vco |
-| Highest band, highest frequency | 7.281 GHz | 5.610 GHz | 9.447 GHz | at least 3.4 GHz | bench vco |
-| Fine range about vmid, worst side of worst band | 8.70 % | 7.45 % | 8.27 % | at least 6 % | bench vco |
-| Band step, widest | 2.14 % | 2.03 % | 2.27 % | at most 3 % | bench vco |
-| VCO gain at the loop band, at vmid and at the 0.30 V and 0.90 V ends | 1.22, 1.22, 1.04 GHz/V | 0.99, 0.98, 0.81 GHz/V | 1.45, 1.45, 1.30 GHz/V | 0.6 to 1.5 GHz/V planned | bench vco |
-| VCO bench CPU | 295 s | 381 s | 439 s | 10 min planned | bench vco |
-| Drift margin, 3.2 GHz inside the fine range of the band found at the other temperature end | +7.99 % | +2.65 % | +2.82 % | at least 0 | bench drift |
-| Gain at that band's lock voltage over its gain at vmid | 0.992 | 0.892 | 0.925 | at least 0.5 | bench drift |
-| Drift bench CPU | 821 s | 853 s | 675 s | 7 min planned | bench drift |
-| vctrl excursion over 8 us with hold asserted | 0.0005 mV | 0.081 mV | 0.0007 mV | at most 10 mV | bench hold |
-| Pump up against down current, largest at icp 4 and 15 over 0.30 to 0.90 V | 1.44 % | 1.97 % | 1.33 % | at most 2 % | bench pump |
-| Reference spur in lock with the ring's gain, worse of icp 4 and 15 | -56.8 dBc | -52.7 dBc | -58.3 dBc | at most -33 dBc | bench pump |
-| Pump bench CPU, and its ring runs | 87 s, 149 s | 109 s, 191 s | 138 s, 186 s | 3 min planned | bench pump |
-| Pump lock offset into the filter with the loop's ref and fb edges | -2.5 ps | -11.0 ps | +2.5 ps | | hand runs of `signoff sim signoff/pewter.toml offset --corner C`; no row reads this bench, so CI does not run it |
+| Loop band, ring gain at vmid | 14, 1.306 GHz/V | 31, 1.038 GHz/V | 3, 1.567 GHz/V | | bench loop |
+| icp and rz set from that gain, design crossover and damping | 4, 3, 6.50 MHz, 1.81 | 5, 3, 6.20 MHz, 1.77 | 3, 3, 6.24 MHz, 1.77 | crossover 5 to 8 MHz | bench loop |
+| Loop run CPU with its probe run, and the ring runs before it | 1893 s, 277 s | 1852 s, 553 s | 2313 s, 508 s | 20 min planned, missed | bench loop |
+| Lowest band, lowest frequency | 2.136 GHz | 1.826 GHz | 2.504 GHz | at most 3.0 GHz | bench vco (fast: hand run) |
+| Highest band, highest frequency | 7.699 GHz | 6.031 GHz | 9.885 GHz | at least 3.4 GHz | bench vco (fast: hand run) |
+| Fine range about vmid, worst side of worst band | 8.73 % | 7.26 % | 8.44 % | at least 6 % | bench vco (fast: hand run) |
+| Band step, widest | 2.17 % | 2.06 % | 2.30 % | at most 3 % | bench vco (fast: hand run) |
+| VCO gain at the loop band, at vmid and at the 0.30 V and 0.90 V ends | 1.31, 1.33, 1.11 GHz/V | 1.03, 1.06, 0.85 GHz/V | 1.56, 1.60, 1.40 GHz/V | 0.6 to 1.5 GHz/V planned, above it at fast | bench vco (fast: hand run) |
+| Supply pushing at the loop band, vdd25 2.375 to 2.625 V, over the gain at vmid | 0.188 | 0.167 | 0.218 | at most 0.1, missed | bench vco (fast: hand run) |
+| Tuning path, vctrl to the stage tail current, -3 dB, worst of bands 0 to 127 | 533 MHz | 431 MHz | 664 MHz | at least 300 MHz | bench vtoi |
+| Ring frequency with sample_en high against low, loop band at vmid | @PULLTT@ | @PULLSLOW@ | 0.0050 % | at most 0.05 % | hand runs of bench pull |
+| Ring drift at fixed vctrl with the sampler on, over 12 to 92 ns and 200 ns later | @DRIFTTT@ | @DRIFTSLOW@ | -593, -47 ppm/us | | hand runs of bench pull |
+| VCO bench CPU | 917 s | 1091 s | 1189 s | 10 min planned, missed | bench vco (fast: hand run) |
+| Drift margin, 3.2 GHz inside the fine range of the band found at the other temperature end | +5.81 % | +3.07 % | +9.58 % | at least 0 | bench drift |
+| Gain at that band's lock voltage over its gain at vmid | 0.952 | 0.894 | 1.000 | at least 0.5 | bench drift |
+| Drift bench CPU | 2083 s | 1701 s | 1978 s | 7 min planned, missed | bench drift |
+| vctrl excursion over 8 us with hold asserted | 0.0005 mV | 0.083 mV | 0.0007 mV | at most 10 mV | bench hold |
+| Pump up against down current, largest at icp 4 and 15 over 0.30 to 0.90 V | 0.146 % | 0.468 % | 0.095 % | at most 2 % | bench pump (slow: hand run) |
+| Pump up against down current at 0.25 and 0.95 V, largest | 0.188 % | 1.107 % | 0.106 % | | bench pump (slow: hand run) |
+| Pump up against down current with the kit's mismatch models, icp 4 and 15 at 0.30, 0.60 and 0.90 V, worst of 12 fixed seeds at tt | 1.16 % | | | at most 2 % | bench pump_static |
+| Replica settling to 1 mV after a 50 mV step of vctrl, icp 0 and 15 | 94.3, 48.3 ns | 124.8, 71.2 ns | 76.8, 34.8 ns | | bench pump (slow: hand run) |
+| Reference spur in lock with the ring's gain, worse of icp 4 and 15 | -49.95 dBc | -48.33 dBc | -52.24 dBc | at most -33 dBc | bench pump (slow: hand run) |
+| Pump bench CPU, and its ring runs | 497 s, 282 s | 695 s, 500 s | 732 s, 538 s | 3 min planned, missed | bench pump (slow: hand run) |
+| Pump lock offset into the filter with the loop's ref and fb edges, 12 fixed mismatch seeds at tt | +1.4, +6.0, +3.9, +25.8, (seed 5: -322.8, the deck's start), -9.0, +22.5, +8.4, -3.4, +8.1, +12.0, +12.3 ps | | | -25 to +25 ps, missed at seed 4 | bench offset |
 | Sampler sweep, largest decoded step and backward steps | 1 code, 0 | 1 code, 0 | 1 code, 0 | at most 1, none | bench sweep |
-| Sampler sweep, smallest copy margin (d1) | 0.50 codes | 0.25 codes | 0.50 codes | at least 1 code, missed | bench sweep |
-| Sampler sweep across one swallow | -12 codes, 12 of 12 words | -12 codes, 12 of 12 words | -12 codes, 12 of 12 words | 12 codes | bench sweep |
-| Sampler sweep CPU | 1001 s | 949 s | 1277 s | 15 min planned, missed at tt and fast | bench sweep |
-| Largest npn13G2 Vce in the closed loop, over one VCO cycle at the end of the run | 1.778 V (vtoi xqco) | 1.774 V | 1.825 V | at most 1.5 V, missed | bench loop, CI on ab7b9b3 |
-| Power at 3.2 GHz, monitor idle, loop in lock, analog blocks alone (the logic is not built, so its power is left out) | 17.89 mW | | | at most 70 mW | bench power |
+| Sampler sweep, smallest copy margin | 0.75 codes (d1) | 0.50 codes (d1) | 0.50 codes (q and qn, falling edge) | at least 1 code, missed | bench sweep |
+| Sampler sweep across one swallow | -12 codes, 12 of 12 words | -12 codes, 12 of 12 words | -12 codes, 11 of 12 words | 12 codes | bench sweep |
+| Sampler sweep CPU | 1944 s | 1777 s | 2468 s | 15 min planned, missed | bench sweep |
+| Largest npn13G2 Vce in the closed loop, over one VCO cycle at the end of the run | 1.839 V (sampler xl10.xq6) | 1.832 V (sampler xl14.xq6) | 1.850 V (sampler xb1.xq1) | at most 1.5 V, missed | bench loop |
+| Largest npn13G2 Vce in the drift bench's operating points (band 0 at 0.30 V, band 127 at 0.90 V, -40 and 125 C) | 1.746 V (sampler xb1.xq2) | 1.758 V | 1.738 V | at most 1.5 V, missed | bench drift |
+| Power at 3.2 GHz, monitor idle, loop in lock, analog blocks alone (the logic is not built, so its power is left out) | 17.89 mW | | | at most 70 mW | bench power on ab7b9b3, before the circuit repairs; the power bench does not converge on the repaired circuits (pending) |
 | Output buffer into 50 fF each side, swing per side and lowest Vce of the output pair | 0.414 V, 0.454 V | 0.393 V, 0.399 V | 0.440 V, 0.477 V | | hand runs of `signoff sim signoff/pewter.toml outbuf --corner C`; no row reads this bench, so CI does not run it |
 | Bias outputs | 51.0 uA each | | | 50 uA nominal | hand run of benches/bias.sp |
 
-The power bench splits the 17.89 mW at tt by block as the next table shows
-(vdd25 draws 6.66 mA and vdd 1.02 mA).
+The power bench split the 17.89 mW at tt by block, before the circuit
+repairs, as the next table shows (vdd25 drew 6.66 mA and vdd 1.02 mA).
 
 | Block | Power | Block | Power |
 |---|---|---|---|
@@ -88,9 +102,15 @@ The power bench splits the 17.89 mW at tt by block as the next table shows
 | ring | 2.97 mW | vtoi | 0.16 mW |
 | sampler, idle | 1.11 mW | pfd | 0.05 mW |
 
-CI took 34 min of wall time in `signoff run` on 8 cores, with the sampler
-sweep at fast the longest bench. The run on ab7b9b3 took 59 min, with hand
-runs of other benches sharing the cores for its first minutes.
+The run of `.ci/run` on da86a41 took 119 min of wall time in `signoff run`
+on 8 cores, and ended in SIGNOFF FAIL: for most of its first hour it shared
+the cores with three closed-loop runs and three block designers' runs, so
+vco at fast and pump at slow ran past their 30 and 20 minute limits, power at
+tt stopped converging, and pull failed at tt and slow on its own fault. Every other item met
+its limit or is on the pending list. The CPU that the benches report adds up
+to about 39,000 s, so even on 8 free cores CI needs about 80 to 90 min, past
+the 60 min planned; the loop, sweep, pull and drift benches take most of it.
+The run before the circuit repairs, on ab7b9b3, took 59 min.
 
 ## 3. Set-up
 
