@@ -67,8 +67,8 @@ signoff/pending.
 | VCO gain at the loop band, at vmid and at the 0.30 V and 0.90 V ends | 1.31, 1.33, 1.11 GHz/V | 1.03, 1.06, 0.85 GHz/V | 1.56, 1.60, 1.40 GHz/V | 0.6 to 1.5 GHz/V planned, above it at fast | bench vco (fast: hand run) |
 | Supply pushing at the loop band, vdd25 2.375 to 2.625 V, over the gain at vmid | 0.188 | 0.167 | 0.218 | at most 0.1, missed | bench vco (fast: hand run) |
 | Tuning path, vctrl to the stage tail current, -3 dB, worst of bands 0 to 127 | 533 MHz | 431 MHz | 664 MHz | at least 300 MHz | bench vtoi |
-| Ring frequency with sample_en high against low, loop band at vmid | @PULLTT@ | @PULLSLOW@ | 0.0050 % | at most 0.05 % | hand runs of bench pull |
-| Ring drift at fixed vctrl with the sampler on, over 12 to 92 ns and 200 ns later | @DRIFTTT@ | @DRIFTSLOW@ | -593, -47 ppm/us | | hand runs of bench pull |
+| Ring frequency with sample_en high against low, loop band at vmid | 0.0086 % | 0.0116 % | 0.0050 % | at most 0.05 % | hand runs of bench pull (fast: before f448d39) |
+| Ring drift at fixed vctrl with the sampler on, over 12 to 92 ns and 200 ns later | -267, +11.5 ppm/us | -168, -63 ppm/us | -593, -47 ppm/us | | hand runs of bench pull (fast: with runs stopped 0.2 ns after the last reading, before f448d39) |
 | VCO bench CPU | 917 s | 1091 s | 1189 s | 10 min planned, missed | bench vco (fast: hand run) |
 | Drift margin, 3.2 GHz inside the fine range of the band found at the other temperature end | +5.81 % | +3.07 % | +9.58 % | at least 0 | bench drift |
 | Gain at that band's lock voltage over its gain at vmid | 0.952 | 0.894 | 1.000 | at least 0.5 | bench drift |
