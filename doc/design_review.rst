@@ -433,8 +433,9 @@ marked *pending* is listed in signoff/pending under the key given.
        now sees only the biased followers of the phase buffers, and the
        latch tails never turn off.
      - *Built:* bench pull prints the drift at release and 200 ns later,
-       +345 and +21 ppm/us at tt and -20 and +123 ppm/us at slow (hand
-       runs), unjudged because its estimate resolves about 100 ppm/us.
+       -267 and +11.5 ppm/us at tt, -168 and -63 ppm/us at slow and -593
+       and -47 ppm/us at fast (hand runs of bench pull), unjudged because
+       its estimate resolves about 100 ppm/us.
        *Pending:* the residual settling at tt and the loop bench's start
        error from the VCO's own phase (key loop-start).
    * - DR-31
@@ -479,7 +480,8 @@ marked *pending* is listed in signoff/pending under the key given.
        (sampler-phase-buffers.md). The VCO, loop and power benches run the
        sampler clocked by a real reference with sample_en high.
      - *Built:* bench pull at every corner, project row sampler_pull (at
-       most 0.05 %): 0.0084 % at tt and 0.0134 % at slow in hand runs.
+       most 0.05 %): 0.0086, 0.0116 and 0.0050 % at tt, slow and fast in
+       hand runs.
    * - DR-34
      - With the kit's mismatch models at slow over 12 seeds, up against down
        current had a sigma of 8.5 % at icp 4 and 0.6 V (worst 16.6 %), and
