@@ -53,7 +53,13 @@ xfb_p     fb_rx     fb vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.
 * Phase detector, pump, filter and bias
 * ------------------------------------------------------------------------------
 xbias     0 i0 i1 i2 i3 i4 iref vmid vdd25 vdd 0 bias
-xpfd      ref fb hold up upb dn dnb vdd 0 pfd
+xpfd      ref fb pfd_hold up upb dn dnb vdd 0 pfd
+
+* The pfd leaves reset before the first edges, as the logic releases it. From
+* the operating point alone, seed 5 started with a flip-flop set and stayed a
+* whole cycle slipped, which read -322.8 ps.
+vstart    start_src 0 pwl(0 {vdd} 1n {vdd} 1.06n 0)
+rstart    start_src pfd_hold 1k
 xpump     up upb dn dnb 0 high 0 0 iref pump_out vdd 0 pump
 vsense    pump_out  vctrl 0
 xfilter   vctrl vmid hold 0 high high vdd 0 filter
