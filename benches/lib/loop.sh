@@ -3,7 +3,8 @@
 # ==============================================================================
 # Sourced by command benches after bench_setup, with root, folder, corner,
 # half and bench (the name for messages) set, and band, icp and rz set
-# before the first deck is filled.
+# before the first deck is filled. A bench that sets sampling=0 before
+# sourcing this file runs with the monitor idle.
 
 TIMEFORMAT=%U:%S
 loop_decks=$root/benches/loop
@@ -13,8 +14,14 @@ seconds() {
     awk -v t="$1" 'BEGIN {split(t, part, ":"); printf "%.1f", part[1] + part[2]}'
 }
 
+sampling=${sampling:-1}
+case $sampling in
+    0|1) ;;
+    *) echo "$bench: bad sampling '$sampling'" >&2; exit 2 ;;
+esac
+
 # controls: band, icp and rz from the logic through 1 kOhm, no swallow,
-# sampling on as the monitor uses it, tap 0, bias on
+# sample_en from sampling, tap 0, bias on
 controls() {
     local bit value pair name
     for bit in 6 5 4 3 2 1 0; do
@@ -23,7 +30,7 @@ controls() {
         echo "rband$bit band${bit}_source band$bit 1k"
     done
     for pair in icp3:$(( icp >> 3 & 1 )) icp2:$(( icp >> 2 & 1 )) icp1:$(( icp >> 1 & 1 )) icp0:$(( icp & 1 )) \
-        rz2:$(( rz >> 2 & 1 )) rz1:$(( rz >> 1 & 1 )) rz0:$(( rz & 1 )) swallow:0 sample_en:1 tap1:0 tap0:0 pd:0; do
+        rz2:$(( rz >> 2 & 1 )) rz1:$(( rz >> 1 & 1 )) rz0:$(( rz & 1 )) swallow:0 sample_en:$sampling tap1:0 tap0:0 pd:0; do
         name=${pair%%:*}
         value=${pair##*:}
         echo "v$name ${name}_source 0 {$value * vdd}"
@@ -38,7 +45,7 @@ deck() {
     local template=$1 out=$2 pair script="" control=/dev/null
     shift 2
     for pair in "$@" CORNER="$corner" HEADER="$SIGNOFF_HEADER" NETLIST="$SIGNOFF_NETLIST" ROOT="$root" \
-        HALF="$half" VDD="$SIGNOFF_VDD" PLL="$root/circuits/pll.sp" RESET="pwl(0 0 1u 0)" SAVE=""; do
+        HALF="$half" VDD="$SIGNOFF_VDD" PLL="$root/circuits/pll.sp" RESET="pwl(0 0 1u 0)" SAVE="" SOLVER=klu; do
         if [ "${pair%%=*}" = CONTROL ]; then
             control=${pair#*=}
             control=${control//:/ }
