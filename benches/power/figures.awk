@@ -18,6 +18,11 @@ function number(text) {
     return text ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/
 }
 
+# shown VALUE PLACES: VALUE, or 0 where it would print as zero with a sign
+function shown(value, places) {
+    return (value < 0.5 / 10 ^ places && value > -0.5 / 10 ^ places) ? 0 : value
+}
+
 # power_mw ROW: both supplies' power in one cycle
 function power_mw(row) {
     return -(current[row, "vdd25"] * vdd25 + current[row, "vdd"] * vdd) * 1e3
@@ -101,18 +106,15 @@ END {
             continue
         block = substr(name, 5)
         level = (name ~ /^v25_/) ? vdd25 : vdd
-        printf "%s_%s_ma = %.4f\n", block, (name ~ /^v25_/) ? "vdd25" : "vdd", -sum[name] / average * 1e3
+        printf "%s_%s_ma = %.4f\n", block, (name ~ /^v25_/) ? "vdd25" : "vdd", shown(-sum[name] / average * 1e3, 4)
         if (!(block in block_mw))
             order[++blocks] = block
         block_mw[block] += -sum[name] / average * level * 1e3
         assigned += -sum[name] / average * level * 1e3
     }
     for (k = 1; k <= blocks; k++)
-        printf "%s_mw = %.3f\n", order[k], block_mw[order[k]]
-    unassigned = total - assigned
-    if (unassigned > -5e-4 && unassigned < 5e-4)
-        unassigned = 0
-    printf "unassigned_mw = %.3f\n", unassigned
+        printf "%s_mw = %.3f\n", order[k], shown(block_mw[order[k]], 3)
+    printf "unassigned_mw = %.3f\n", shown(total - assigned, 3)
 
     # settling and frequency
     for (row = 1; row <= rows; row++)

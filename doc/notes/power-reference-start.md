@@ -23,11 +23,11 @@ The decks below were cut from the power deck of a hand run of `benches/power/run
 | vdd25 of every block and vdd of the pump split | KLU | 3.80 | 3.87 |
 | vdd25 of one block alone split (bias, vtoi and ring together, div2s and sampler together, outbuf, div2) | KLU | 3.75 | 3.87 |
 
-The node voltages of the split and unsplit decks at the fb edge and 1.6 ns later agree within a few millivolts, so the circuit does the same thing in both. The extra iterations come from the linear solver alone. KLU slows down only when some block has ammeters on both of its supplies (bias, div2s and the sampler have both), and the Sparse solver does not slow down on the same deck. The likely reason is that KLU keeps the pivot order of its first factorization, which is poor for this matrix once the circuit moves away from its starting point. That was not traced inside the solver.
+The node voltages of the split and unsplit decks at the fb edge and 1.6 ns later differ by at most 14 mV, on nodes whose edges fall one step apart, so the circuit does the same thing in both. The extra iterations come from the linear solver alone. In these decks KLU slowed down only when some block had ammeters on both of its supplies (bias, div2s and the sampler have both), and the Sparse solver did not slow down on the fully split deck. The likely reason is that KLU keeps the pivot order of its first factorization, which is poor for this matrix once the circuit moves away from its starting point. That was not traced inside the solver.
 
 With KLU the original deck's CPU per 0.1 ns of circuit time rose from 2.5 s just after the reference start to 11 s 2.7 ns later. The power run needs 42 ns after the reference, so it could not end within the bench's 30 minutes.
 
-Two other faults were found on the way. The power row is "with the monitor idle", but the decks that benches/lib/loop.sh builds all set sample_en high. Setting it low did not cure the slowdown (second row above). No circuit defect was found. No node lacks a DC path, and the same circuits run at 3.87 iterations a point once the top level is not split.
+One other fault was found on the way. The power row is "with the monitor idle", but the decks that benches/lib/loop.sh builds all set sample_en high, the power bench's included. Setting it low did not cure the slowdown (second row above). No circuit defect was found. No node lacks a DC path, and the same circuits run at 3.87 iterations a point once the top level is not split.
 
 ## Fix
 The bench's power run now uses the Sparse solver (`.options sparse` in place of `klu`). The start run and the preset keep KLU, which gives them no trouble. loop.sh takes sample_en from a `sampling` setting, 1 unless a bench sets it, and the power bench sets it to 0, so its start run and its power run both have the monitor idle.
