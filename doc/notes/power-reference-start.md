@@ -35,4 +35,17 @@ The bench's power run now uses the Sparse solver (`.options sparse` in place of 
 The solver changes neither the equations nor a tolerance. The comparison of the total with and without it is in the results below.
 
 ## Results
-@RESULTS@
+`signoff sim signoff/pewter.toml power --corner tt` on e85ac87 (schematic, band 14, icp 4, rz 3, sample_en low) finished in 16 minutes of wall time. Its four reference cycles drew 24.878, 24.877, 24.874 and 24.879 mW, so the figure, the mean of the last two, is 24.877 mW against the limit of 70 mW. vdd25 drew 9.5353 mA (23.838 mW) and vdd 0.8653 mA (1.038 mW). The VCO ran at 3.19065 GHz over those cycles, with fb within 28.9 ps of the reference. The power run took 421.2 s of CPU (109.3 s up to the reference start, 311.9 s for the cycles), the start and preset runs 20.1 s and the ring runs before them 239.2 s.
+
+| Block | Power | Block | Power |
+|---|---|---|---|
+| sampler, monitor idle | 7.829 mW | bias | 1.057 mW |
+| outbuf | 5.409 mW | pump | 0.474 mW |
+| div2s | 3.602 mW | vtoi | 0.227 mW |
+| div2 | 3.052 mW | counter | 0.174 mW |
+| ring | 2.983 mW | pfd | 0.070 mW |
+| | | filter | under 0.1 uW |
+
+The ammeters account for the whole of both supplies' power. The sampler draws 3.1043 mA at 2.5 V and 0.0572 mA at 1.2 V, because its phase buffers and latch tails stay on while it is idle. The logic is not part of the deck, so its power is not in the figure.
+
+The same power deck with KLU on the unsplit top level, built from the bench run's own deck and initial voltages and run by hand in /work/runs/power/cmp, gave the same supply currents to five or six digits in every cycle. It also gave 24.877 mW, 9.5353 mA on vdd25, 0.8653 mA on vdd, 3.19065 GHz and 28.9 ps. So the Sparse solver leaves the figures unchanged. That run took 319.7 s of analysis time against the bench run's 419.7 s.
