@@ -21,13 +21,13 @@ The decks below were cut from the power deck of a hand run of `benches/power/run
 | vdd25 of every block split, vdd shared | KLU | 3.79 | 3.87 |
 | vdd of bias, pump, div2s and sampler split, vdd25 shared | KLU | 3.75 | 3.87 |
 | vdd25 of every block and vdd of the pump split | KLU | 3.80 | 3.87 |
-| vdd25 of one block alone split (bias, vtoi and ring together, div2s and sampler together, outbuf, div2) | KLU | 3.75 | 3.87 |
+| vdd25 split for bias, vtoi and ring, or for div2s and sampler, or for outbuf or div2 alone | KLU | 3.75 | 3.87 |
 
 The node voltages of the split and unsplit decks at the fb edge and 1.6 ns later differ by at most 14 mV, on nodes whose edges fall one step apart, so the circuit does the same thing in both. The extra iterations come from the linear solver alone. In these decks KLU slowed down only when some block had ammeters on both of its supplies (bias, div2s and the sampler have both), and the Sparse solver did not slow down on the fully split deck. The likely reason is that KLU keeps the pivot order of its first factorization, which is poor for this matrix once the circuit moves away from its starting point. That was not traced inside the solver.
 
-With KLU the original deck's CPU per 0.1 ns of circuit time rose from 2.5 s just after the reference start to 11 s 2.7 ns later. The power run needs 42 ns after the reference, so it could not end within the bench's 30 minutes.
+With KLU the original deck's CPU per 0.1 ns of circuit time rose from 2.5 s just after the reference start to 11 s 2.7 ns later. The power run needs 40 ns after the reference, so it could not end within the bench's 30 minutes.
 
-One other fault was found on the way. The power row is "with the monitor idle", but the decks that benches/lib/loop.sh builds all set sample_en high, the power bench's included. Setting it low did not cure the slowdown (second row above). No circuit defect was found. No node lacks a DC path, and the same circuits run at 3.87 iterations a point once the top level is not split.
+One other fault was found on the way. The power row is "with the monitor idle", but the decks that benches/lib/loop.sh builds all set sample_en high, the power bench's included. Setting it low did not cure the slowdown (second row above). No circuit defect was found: the same circuits run at 3.87 iterations a point once the top level is not split.
 
 ## Fix
 The bench's power run now uses the Sparse solver (`.options sparse` in place of `klu`). The start run and the preset keep KLU, which gives them no trouble. loop.sh takes sample_en from a `sampling` setting, 1 unless a bench sets it, and the power bench sets it to 0, so its start run and its power run both have the monitor idle.
@@ -35,7 +35,7 @@ The bench's power run now uses the Sparse solver (`.options sparse` in place of 
 The solver changes neither the equations nor a tolerance. The comparison of the total with and without it is in the results below.
 
 ## Results
-`signoff sim signoff/pewter.toml power --corner tt` on e85ac87 (schematic, band 14, icp 4, rz 3, sample_en low) finished in 16 minutes of wall time. Its four reference cycles drew 24.878, 24.877, 24.874 and 24.879 mW, so the figure, the mean of the last two, is 24.877 mW against the limit of 70 mW. vdd25 drew 9.5353 mA (23.838 mW) and vdd 0.8653 mA (1.038 mW). The VCO ran at 3.19065 GHz over those cycles, with fb within 28.9 ps of the reference. The power run took 421.2 s of CPU (109.3 s up to the reference start, 311.9 s for the cycles), the start and preset runs 20.1 s and the ring runs before them 239.2 s.
+`signoff sim signoff/pewter.toml power --corner tt` on e85ac87 (schematic, band 14, icp 4, rz 3, sample_en low) finished in 11.4 minutes of wall time. Its four reference cycles drew 24.878, 24.877, 24.874 and 24.879 mW, so the figure, the mean of the last two, is 24.877 mW against the limit of 70 mW. vdd25 drew 9.5353 mA (23.838 mW) and vdd 0.8653 mA (1.038 mW). The VCO ran at 3.19065 GHz over those cycles, with fb within 28.9 ps of the reference. The power run took 421.2 s of CPU (109.3 s up to the reference start, 311.9 s for the cycles), the start and preset runs 20.1 s and the ring runs before them 239.2 s.
 
 | Block | Power | Block | Power |
 |---|---|---|---|
