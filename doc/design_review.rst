@@ -477,8 +477,9 @@ marked *pending* is listed in signoff/pending under the key given.
      - Breaks the band search and the monitor's step
      - One always-on buffer per ring phase pair feeds its latches, the latch
        tails stay on, and sample_en gates the latch clocks alone
-       (sampler-phase-buffers.md). The VCO, loop and power benches run the
-       sampler clocked by a real reference with sample_en high.
+       (sampler-phase-buffers.md). The VCO and loop benches run the sampler
+       clocked by a real reference with sample_en high, and the power bench
+       runs it clocked with sample_en low, the monitor idle.
      - *Built:* bench pull at every corner, project row sampler_pull (at
        most 0.05 %): 0.0086, 0.0116 and 0.0050 % at tt, slow and fast in
        hand runs.
