@@ -8,7 +8,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
 MEAS_SOURCES = tools/meas/waveform.cpp
 MEAS_HEADERS = tools/meas/waveform.hpp
 
-.PHONY: all tools tables test test-meas test-vco test-drift test-loop test-pump test-power clean
+.PHONY: all tools tables test test-meas test-vco test-drift test-ring test-loop test-pump test-power clean
 
 all: tools
 
@@ -47,6 +47,9 @@ test-vco:
 test-drift:
 	benches/drift/test-drift
 
+test-ring:
+	benches/lib/test-ring
+
 test-loop:
 	benches/loop/test-settings
 	benches/loop/test-vce
@@ -57,7 +60,7 @@ test-pump:
 test-power:
 	benches/power/test-power
 
-test: test-meas test-vco test-drift test-loop test-pump test-power
+test: test-meas test-vco test-drift test-ring test-loop test-pump test-power
 
 clean:
 	rm -rf build

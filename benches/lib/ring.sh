@@ -9,23 +9,32 @@
 # Band nearest 3.2 GHz at vmid
 # ------------------------------------------------------------------------------
 # Each ring run is the VCO bench at one band with vctrl at vmid: the ring with
-# its loads from its operating point, frequency over ten cycles. The tail
-# current, and nearly the frequency, goes as 1 + band / 48, which gives the
-# next band to try. A ring run that fails is passed over for the nearest band
-# not run yet. The search ends at the band nearest 3.2 GHz among those run,
-# with both its neighbours run (or the next band out where a neighbour fails)
-# or the end of the range reached.
-declare -A ring_f=() ring_failed=()
+# its loads from its operating point, frequency over ten cycles. The search
+# starts at the band where the corner last found 3.2 GHz. The tail current,
+# and nearly the frequency, goes as 1 + band / 48, which gives the next band
+# to try. A ring run that fails is passed over for the nearest band not run
+# yet. The search ends at the band nearest 3.2 GHz among those run once the
+# band next to it on the far side of 3.2 GHz has run too (or the next band out,
+# where that one fails, or the end of the range). The frequency rises with
+# the band, so no band outside that pair can be nearer.
+declare -A ring_f=() ring_i=() ring_failed=()
+declare -A ring_first=([tt]=13 [slow]=30 [fast]=3)
 ring_cpu=0
+ring_near=""
 
-# ring_point BAND VCTRL: one ring run, its frequency in point_ghz
+# ring_point BAND VCTRL: one ring run, its frequency in point_ghz and its DC
+# tail current in point_a. After the first, each run takes its time step from
+# the last one (the VCO bench's --near).
 ring_point() {
-    local out cpu status=0
-    out=$(BENCH_RUNS=$folder/ring "$root/benches/vco/run" "$corner" --bands "$1" --vctrl "$2") || status=1
+    local out cpu status=0 near=()
+    [ -z "$ring_near" ] || near=(--near "$ring_near")
+    out=$(BENCH_RUNS=$folder/ring "$root/benches/vco/run" "$corner" --bands "$1" --vctrl "$2" "${near[@]}") || status=1
     cpu=$(awk '$1 == "cpu_s" && $2 == "=" {print $3}' <<< "$out")
     [ -z "$cpu" ] || ring_cpu=$(awk -v a="$ring_cpu" -v b="$cpu" 'BEGIN {printf "%.1f", a + b}')
     point_ghz=$(awk -v name="f_ghz_b${1}_v" 'index($1, name) == 1 && $2 == "=" {print $3}' <<< "$out")
-    [ "$status" = 0 ] && [ -n "$point_ghz" ]
+    point_a=$(awk -v name="itail_dc_b${1}_v" 'index($1, name) == 1 && $2 == "=" {print $3}' <<< "$out")
+    [ "$status" = 0 ] && [ -n "$point_ghz" ] && [ -n "$point_a" ] || return 1
+    ring_near=$point_ghz,$point_a
 }
 
 ring_run() {
@@ -35,6 +44,7 @@ ring_run() {
         return 1
     fi
     ring_f[$1]=$point_ghz
+    ring_i[$1]=$point_a
     echo "ring: band $1 runs at $point_ghz GHz" >&2
 }
 
@@ -53,10 +63,17 @@ untried() {
     return 1
 }
 
+# nearest: the band run nearest the target
+nearest() {
+    local tried
+    for tried in "${!ring_f[@]}"; do echo "$tried ${ring_f[$tried]}"; done \
+        | awk -v t="$target" '{d = $2 - t; if (d < 0) d = -d; if (best == "" || d < nearest) {best = $1; nearest = d}} END {print best}'
+}
+
 ring_search() {
     local try next attempt step neighbour reach
     if [ -z "$band" ]; then
-        try=12
+        try=${ring_first[$corner]:-12}
         for attempt in $(seq 1 8); do
             if [ -z "${ring_f[$try]:-}" ]; then
                 if ! ring_run "$try"; then
@@ -71,11 +88,12 @@ ring_search() {
             try=$next
         done
         [ ${#ring_f[@]} -gt 0 ] || { echo "ring: every ring run failed" >&2; return 1; }
-        try=$(for tried in "${!ring_f[@]}"; do echo "$tried ${ring_f[$tried]}"; done \
-            | awk -v t="$target" '{d = $2 - t; if (d < 0) d = -d; if (best == "" || d < nearest) {best = $1; nearest = d}} END {print best}')
 
-        # both neighbours, or the next band out where a neighbour's run fails
-        for step in -1 1; do
+        # the neighbour on the far side of the target, or the next band out
+        # where its run fails, until the nearest band has one
+        for attempt in $(seq 1 8); do
+            try=$(nearest)
+            step=$(awk -v f="${ring_f[$try]}" -v t="$target" 'BEGIN {print (f < t) ? 1 : -1}')
             neighbour=$(( try + step ))
             for reach in 1 2 3; do
                 [ "$neighbour" -ge 0 ] && [ "$neighbour" -le 127 ] || break
@@ -85,9 +103,9 @@ ring_search() {
                 fi
                 neighbour=$(( neighbour + step ))
             done
+            [ "$(nearest)" != "$try" ] || break
         done
-        band=$(for tried in "${!ring_f[@]}"; do echo "$tried ${ring_f[$tried]}"; done \
-            | awk -v t="$target" '{d = $2 - t; if (d < 0) d = -d; if (best == "" || d < nearest) {best = $1; nearest = d}} END {print best}')
+        band=$(nearest)
     fi
 }
 

@@ -13,9 +13,10 @@
 # Variables: mode (sweep, lock, loopband, points, fest, anchors, judge),
 # target (GHz), vmid (V, the centre of every band's fine range), supply_low
 # and supply_high (V, vdd25 of the push lines, needed in sweep mode); band and
-# vctrl for fest, count for anchors, rows (all or loop) for judge, and for
-# judge the fine range under which (fine_judge) and the band step over which
-# (step_judge) the worst band is run as a transient.
+# vctrl for fest, with near_f and near_i optional, count for anchors, rows
+# (all or loop) for judge, and for judge the fine range under which
+# (fine_judge) and the band step over which (step_judge) the worst band is
+# run as a transient.
 # Any missing or malformed input is fatal.
 
 function fail(message) {
@@ -171,10 +172,22 @@ END {
 
     # time step guide for run: an upper bound of the frequency of one point,
     # 3 % above the interpolation inside the anchors, else 18 GHz per mA (the
-    # buffered sampler lets band 19 at fast reach 15 GHz per mA)
+    # buffered sampler lets band 19 at fast reach 15 GHz per mA). With a
+    # transient already run at this corner and temperature (near_f GHz at a
+    # DC tail current of near_i A), f(I) is bounded through it: the exponent
+    # of f(I) lies between 0.7 and 1.2, so I^1.3 above it and I^0.5 below,
+    # with 4 % on top.
     if (mode == "fest") {
         i = dc_of(band, vctrl, 0)
+        if (near_f != "" || near_i != "") {
+            near_f = number(near_f, "near_f"); near_i = number(near_i, "near_i")
+            if (near_f <= 0 || near_i <= 0) fail("near point not positive")
+        }
         if (i > 0 && anchors >= 2 && i >= anchor_i[1] && i <= anchor_i[anchors]) printf "%.4g\n", 1.03 * interp(i)
+        else if (i > 0 && near_f > 0) {
+            f = 1.04 * near_f * exp((i > near_i ? 1.3 : 0.5) * log(i / near_i))
+            printf "%.4g\n", (f < 1.8e4 * i) ? f : 1.8e4 * i
+        }
         else if (i > 0) printf "%.4g\n", 1.8e4 * i
         else print 12
         exit 0
@@ -203,6 +216,8 @@ END {
         if (tran_n == 0) fail("no transient points")
         for (n = 1; n <= tran_n; n++)
             printf "f_ghz_b%d_v%s = %.5f\n", tran_b[n], vname(tran_v[n]), tran_f[n]
+        for (n = 1; n <= tran_n; n++) if (key(tran_b[n], tran_v[n]) in dc)
+            printf "itail_dc_b%d_v%s = %.6e\n", tran_b[n], vname(tran_v[n]), dc[key(tran_b[n], tran_v[n])]
         # loop band: the band whose frequency at vmid, linear in vctrl between
         # its own points (or a single point within 50 mV), is nearest the target
         best = -1
