@@ -17,7 +17,7 @@
 # band next to it on the far side of 3.2 GHz has run too (or the next band out,
 # where that one fails, or the end of the range). The frequency rises with
 # the band, so no band outside that pair can be nearer.
-declare -A ring_f=() ring_i=() ring_guided=() ring_failed=()
+declare -A ring_f=() ring_guided=() ring_failed=()
 declare -A ring_first=([tt]=13 [slow]=30 [fast]=3)
 ring_cpu=0
 ring_near=""
@@ -55,7 +55,6 @@ ring_run() {
         return 1
     fi
     ring_f[$1]=$point_ghz
-    ring_i[$1]=$point_a
     ring_guided[$1]=$point_guided
     echo "ring: band $1 runs at $point_ghz GHz" >&2
 }
