@@ -34,6 +34,8 @@ Before is the loop bench of the last CI run, after is ring_search and ring_gain 
 
 The loop's own phases took 17 % less CPU than in CI for the same run, which is the lighter load on the machine.
 
+The pull bench takes the band alone from the search. At tt (`benches/pull/run tt`) it found band 14 as before in 126.5 s of ring runs against 216.1 s in CI, and printed the figures of its earlier hand run on the same circuits: pull_pct 0.0086, drift_release_ppm_us -267.0 and drift_later_ppm_us 11.5. The pump bench holds vctrl at the first preset, 1.6 mV higher than before at tt (`benches/pump/run tt`). Its mismatch figures came out the same, lock_offset_ps_icp4 13.44 against 13.36, ripple_uv_icp15 485.1 against 487.1 and spur_dbc -50.02 against -49.95, in 378.5 s of CPU against 497.2 s.
+
 ## Drift bench
 Each call of the VCO bench after the first at a temperature takes as its guide the point run so far at that temperature nearest 3.2 GHz. A point about the lock voltage runs only where the window has not run it already, which happens where the lock voltage rounds to vmid. The calls without a guide took 14 % less CPU than in CI at tt and 19 % less at fast, so part of the saving below is the lighter load.
 
