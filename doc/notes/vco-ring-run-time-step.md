@@ -23,14 +23,14 @@ Before is the loop bench of the last CI run, after is ring_search and ring_gain 
 
 | Loop figure at tt  | CI run   | Hand run |
 |--------------------|----------|----------|
-| phase_error_ps     | 47.963  | 47.894   |
-| phase_offset_ps    | 32.805  | 32.745   |
+| phase_error_ps     | 47.963   | 47.894   |
+| phase_offset_ps    | 32.805   | 32.745   |
 | initial_error_ps   | -311.180 | -311.234 |
-| undershoot_ps      | 97.376  | 97.281   |
-| settle_ns          | 110.00  | 110.00   |
-| npn_vce_max_v      | 1.8391  | 1.8390   |
-| ring_cpu_s         | 276.7   | 138.6    |
-| cpu_s              | 1893.4  | 1548.9   |
+| undershoot_ps      | 97.376   | 97.281   |
+| settle_ns          | 110.00   | 110.00   |
+| npn_vce_max_v      | 1.8391   | 1.8390   |
+| ring_cpu_s         | 276.7    | 138.6    |
+| cpu_s              | 1893.4   | 1548.9   |
 
 The loop's own phases took 17 % less CPU than in CI for the same run, which is the lighter load on the machine. At fast (`benches/loop/run fast`) the loop preset 0.61854 V against 0.61862 V, and phase_error_ps came out 49.341 against 48.660, phase_offset_ps 26.234 against 25.672 and undershoot_ps 64.478 against 63.590, with settle_ns 90 and npn_vce_max_v 1.8498 against 1.8496. The lock row at fast sits within 1 ps of its 50 ps limit either way, so a start 0.08 mV apart moves it by a part of that margin. The run took 1878.7 s of CPU against 2313.1 s, with 274.9 s of ring runs against 508.3 s.
 
