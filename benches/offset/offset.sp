@@ -108,7 +108,8 @@ foreach shift -40 0 40
   let shifted = 2n - 97p + $shift * 1e-12
   alterparam fb_delay = $&shifted
   reset
-  tran 2p 38n 0 2p
+  * A 5 ps step read seed 1 within 0.06 ps of a 2 ps step, in 0.39 of the CPU
+  tran 2p 38n 0 5p
   meas tran ref_at when v(ref)=half rise=3
   meas tran fb_at when v(fb)=half rise=3
   meas tran charge integ i(vsense) from=17n to=37n
