@@ -34,7 +34,7 @@ The DAC diode xpsum is left uncascoded: a cascode in its path would put the DAC 
 
 With xs_sense at 8 um and the cascoded core, the start node sat at 0.47 V at the fast corner and 2.625 V, near the threshold of xs_kick, because the pull-up xs_load grows with vdd25. At 12 um it sits at 0.092 V there (run bf-fast).
 
-The cascode bodies are at vdd25. With each pmos cascode in its own well, tied to its source, the VCO bench deck found no operating point at 2.625 V from scratch, through gmin and source stepping, at tt.
+The cascode bodies are at vdd25. The VCO bench's deck with its loads, at tt, band 21, vmid and 2.625 V, found no operating point from scratch through gmin and source stepping with the ring's cascodes in their own wells, found one in 9 s with their bodies at vdd25, and found none again once vtoi's cascode was added. The circuits before the fix found one from scratch there. The operating point at that supply is therefore fragile: in the tt run of table 3 the point at 2.625 V failed from scratch and passed from the bench's seed nodesets, while at slow and fast it passed from scratch. Other benches that start the ring at 2.625 V may meet the same failure; none was run.
 
 ## Figures
 Table 2 lists bias output 0 over vdd25 (bias block alone into diode loads, /work/runs/push/biasonly.sh, hand runs, schematic).
@@ -70,9 +70,9 @@ Table 3 lists the VCO bench at each corner (`signoff sim signoff/pewter.toml vco
 | Band step, widest (at most 3 %) | 2.207 % | 2.087 % | 2.352 % |
 | Gain at vmid, at the 0.30 V end, at the 0.90 V end | 1.3206, 1.3441, 1.1234 GHz/V | 1.0495, 1.0829, 0.8324 GHz/V | 1.5559, 1.5406, 1.3929 GHz/V |
 | Swing | 0.1795 to 0.2198 V | 0.2185 to 0.2811 V | 0.1605 to 0.1836 V |
-| CPU | 806 s | 1003 s | 1014 s |
+| CPU | 828 s | 1003 s | 1014 s |
 
-The slow and fast runs are of the commit that adds this note's circuits. The tt run was made minutes earlier, on circuits that differ only in device names, the junction areas of xs_sense and xpcas, and 17 fF of wire estimates on the new DC bias nodes. The fast figure meets its row but not the margin aimed for: its loop band, 5, lies at the low end of the range where the ring's frequency rises faster than its tail current, and the loop band there still moves 1.12 % between the supply ends while the tail over the drop moves 0.62 %. What is left is mostly the Early effect of the stage tails, the DAC units and xqbo, which no cascode here reaches.
+All three runs are of the commit that adds this note's circuits. A tt run minutes earlier, on circuits that differed only in device names, the junction areas of xs_sense and xpcas and 17 fF of wire estimates on the new DC bias nodes, gave the same figures to the digits shown. The fast figure meets its row but not the margin aimed for: its loop band, 5, lies at the low end of the range where the ring's frequency rises faster than its tail current, and the loop band there still moves 1.12 % between the supply ends while the tail over the drop moves 0.62 %. What is left is mostly the Early effect of the stage tails, the DAC units and xqbo, which no cascode here reaches.
 
 The gain at the fast corner's 0.30 V end rose from 1.507 to 1.541 GHz/V, because xmfine went to 20 units; 19 units would have kept it nearer 1.5 GHz/V at some cost to the slow fine range. That was not run.
 
