@@ -91,21 +91,21 @@ xamp_cc  comp      replica                       cap_cmim w=31.6u l=31.6u $ 1.5 
 * is taken out by the hold loop below.
 xbuf_n1 buf_nload vctrl buf_ntail vss sg13_lv_nmos w=4u l=1u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xbuf_n2 buf_nfold dump buf_ntail vss sg13_lv_nmos w=4u l=1u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbuf_nl1 buf_nload buf_nload vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=3.44p ad=2.24p ps=21.36u pd=12.24u
-xbuf_nl2 dump buf_nload vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=3.44p ad=2.24p ps=21.36u pd=12.24u
-xbuf_nl3 buf_nfold buf_nfold vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=3.44p ad=2.24p ps=21.36u pd=12.24u
-xbuf_nl4 buf_nsink buf_nfold vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=3.44p ad=2.24p ps=21.36u pd=12.24u
-xbuf_ns1 buf_nsink buf_nsink vss vss sg13_lv_nmos w=16u l=1u ng=2 m=4 as=3.44p ad=2.24p ps=21.36u pd=12.24u
-xbuf_ns2 dump buf_nsink vss vss sg13_lv_nmos w=16u l=1u ng=2 m=4 as=3.44p ad=2.24p ps=21.36u pd=12.24u
+xbuf_nl1 buf_nload buf_nload vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xbuf_nl2 dump buf_nload vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xbuf_nl3 buf_nfold buf_nfold vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xbuf_nl4 buf_nsink buf_nfold vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xbuf_ns1 buf_nsink buf_nsink vss vss sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xbuf_ns2 dump buf_nsink vss vss sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xbuf_nt buf_ntail iref vss vss sg13_lv_nmos w=1u l=2u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbuf_p1 buf_pload vctrl buf_ptail buf_ptail sg13_lv_pmos w=8u l=0.5u ng=1 m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xbuf_p2 buf_pfold dump buf_ptail buf_ptail sg13_lv_pmos w=8u l=0.5u ng=1 m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xbuf_pl1 buf_pload buf_pload vss vss sg13_lv_nmos w=16u l=1u ng=2 m=4 as=3.44p ad=2.24p ps=21.36u pd=12.24u
-xbuf_pl2 dump buf_pload vss vss sg13_lv_nmos w=16u l=1u ng=2 m=4 as=3.44p ad=2.24p ps=21.36u pd=12.24u
-xbuf_pl3 buf_pfold buf_pfold vss vss sg13_lv_nmos w=16u l=1u ng=2 m=4 as=3.44p ad=2.24p ps=21.36u pd=12.24u
-xbuf_pl4 buf_psrc buf_pfold vss vss sg13_lv_nmos w=16u l=1u ng=2 m=4 as=3.44p ad=2.24p ps=21.36u pd=12.24u
-xbuf_ps1 buf_psrc buf_psrc vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=3.44p ad=2.24p ps=21.36u pd=12.24u
-xbuf_ps2 dump buf_psrc vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=3.44p ad=2.24p ps=21.36u pd=12.24u
+xbuf_pl1 buf_pload buf_pload vss vss sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xbuf_pl2 dump buf_pload vss vss sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xbuf_pl3 buf_pfold buf_pfold vss vss sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xbuf_pl4 buf_psrc buf_pfold vss vss sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xbuf_ps1 buf_psrc buf_psrc vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xbuf_ps2 dump buf_psrc vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xbuf_pt buf_ptail pbias vdd vdd sg13_lv_pmos w=40u l=0.6u ng=5 m=8 as=8.8p ad=8.8p ps=50.2u pd=50.2u
 xbuf_cap dump      vss                           cap_cmim w=36.5u l=36.5u $ 2 pF: a 300 ps pulse of the idle source moves dump by 19 mV, and the follower's pole stays below its mirrors'
 
