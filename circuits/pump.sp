@@ -83,61 +83,62 @@ xamp_cc  comp      replica                       cap_cmim w=31.6u l=31.6u $ 1.5 
 * Dump buffer: fast follower, holds dump at vctrl through a pulse
 * ------------------------------------------------------------------------------
 * During a pulse of one sign the idle source's whole current runs into dump,
-* and vctrl itself rings down through the filter's zero for several ns after
-* each pulse. dump must follow both within a ns or two, or the source nodes
-* carry the difference into vctrl at the next pulse. The follower is the
-* folded complementary amplifier at eight times the current with short
-* mirrors; its systematic offset, up to 25 mV at the ends of the vctrl range,
-* is taken out by the hold loop below.
-xbuf_n1 buf_nload vctrl buf_ntail vss sg13_lv_nmos w=4u l=1u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbuf_n2 buf_nfold dump buf_ntail vss sg13_lv_nmos w=4u l=1u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbuf_nl1 buf_nload buf_nload vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xbuf_nl2 dump buf_nload vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xbuf_nl3 buf_nfold buf_nfold vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xbuf_nl4 buf_nsink buf_nfold vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xbuf_ns1 buf_nsink buf_nsink vss vss sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xbuf_ns2 dump buf_nsink vss vss sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xbuf_nt buf_ntail iref vss vss sg13_lv_nmos w=1u l=2u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbuf_p1 buf_pload vctrl buf_ptail buf_ptail sg13_lv_pmos w=8u l=0.5u ng=1 m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xbuf_p2 buf_pfold dump buf_ptail buf_ptail sg13_lv_pmos w=8u l=0.5u ng=1 m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xbuf_pl1 buf_pload buf_pload vss vss sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xbuf_pl2 dump buf_pload vss vss sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xbuf_pl3 buf_pfold buf_pfold vss vss sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xbuf_pl4 buf_psrc buf_pfold vss vss sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xbuf_ps1 buf_psrc buf_psrc vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xbuf_ps2 dump buf_psrc vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xbuf_pt buf_ptail pbias vdd vdd sg13_lv_pmos w=40u l=0.6u ng=5 m=8 as=8.8p ad=8.8p ps=50.2u pd=50.2u
-xbuf_cap dump      vss                           cap_cmim w=36.5u l=36.5u $ 2 pF: a 300 ps pulse of the idle source moves dump by 19 mV, and the follower's pole stays below its mirrors'
+* and vctrl rings down through the filter's zero for several ns after each
+* pulse. dump has to follow both within a cycle, or the source nodes carry
+* the difference into vctrl at the next pulse. The follower is the folded
+* amplifier of the replica loop at eight times the current with short
+* mirrors. Its own offset reaches 25 mV at the ends of the vctrl range and is
+* taken out by the hold loop below.
+xbuf_n1  buf_nload vctrl     buf_ntail vss       sg13_lv_nmos w=4u l=1u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ NMOS pair, 32 um at 50 uA: gm/ID 16
+xbuf_n2  buf_nfold dump      buf_ntail vss       sg13_lv_nmos w=4u l=1u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xbuf_n1
+xbuf_nl1 buf_nload buf_nload vdd       vdd       sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ mirror load, gm/ID 16 at 50 uA; L 0.5 keeps its pole well above the follower's
+xbuf_nl2 dump      buf_nload vdd       vdd       sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ sources xbuf_n1's current into dump
+xbuf_nl3 buf_nfold buf_nfold vdd       vdd       sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ matches xbuf_nl1
+xbuf_nl4 buf_nsink buf_nfold vdd       vdd       sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ matches xbuf_nl1
+xbuf_ns1 buf_nsink buf_nsink vss       vss       sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ sink mirror, gm/ID 20 at 50 uA, saturated down to dump 0.3 V
+xbuf_ns2 dump      buf_nsink vss       vss       sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ sinks xbuf_n2's current from dump
+xbuf_nt  buf_ntail iref      vss       vss       sg13_lv_nmos w=1u l=2u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail, sixteen units (100 uA)
+xbuf_p1  buf_pload vctrl     buf_ptail buf_ptail sg13_lv_pmos w=8u l=0.5u ng=1 m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ PMOS pair, 64 um at 64 uA: gm/ID 14 at icp 4
+xbuf_p2  buf_pfold dump      buf_ptail buf_ptail sg13_lv_pmos w=8u l=0.5u ng=1 m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches xbuf_p1
+xbuf_pl1 buf_pload buf_pload vss       vss       sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ mirror load, as xbuf_ns1
+xbuf_pl2 dump      buf_pload vss       vss       sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ sinks xbuf_p1's current from dump
+xbuf_pl3 buf_pfold buf_pfold vss       vss       sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ matches xbuf_pl1
+xbuf_pl4 buf_psrc  buf_pfold vss       vss       sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ matches xbuf_pl1
+xbuf_ps1 buf_psrc  buf_psrc  vdd       vdd       sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ as xbuf_nl1
+xbuf_ps2 dump      buf_psrc  vdd       vdd       sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ sources xbuf_p2's current into dump
+xbuf_pt  buf_ptail pbias     vdd       vdd       sg13_lv_pmos w=40u l=0.6u ng=5 m=8 as=8.8p ad=8.8p ps=50.2u pd=50.2u $ tail, four units of xpbias: 128 uA at icp 4, scales with the pump
+xbuf_cap dump      vss                           cap_cmim w=36.5u l=36.5u $ 2 pF: a 300 ps pulse of the idle source moves dump by 19 mV, not 75 mV
 
 * ------------------------------------------------------------------------------
 * Hold loop: slow accurate amplifier trims the follower's offset
 * ------------------------------------------------------------------------------
-* The long-mirror amplifier compares dump with vctrl and integrates on trim,
-* which steers a small inverter into dump. Its output now sits mid-supply
-* rather than at dump, so its mirrors see their diodes' voltages and its own
-* offset stays small. The loop crosses near 1.5 MHz, well inside this
-* amplifier's mirror poles and far below the follower's.
-xhold_n1  hold_nload dump      hold_ntail vss       sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xamp_n1
-xhold_n2  hold_nfold vctrl     hold_ntail vss       sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xhold_n1
-xhold_nl1 hold_nload hold_nload vdd       vdd       sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ mirror load, W/L 16 as xamp_nl1
-xhold_nl2 trim      hold_nload vdd       vdd       sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ sources xhold_n1's current into trim
-xhold_nl3 hold_nfold hold_nfold vdd       vdd       sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ matches xhold_nl1
-xhold_nl4 hold_nsink hold_nfold vdd       vdd       sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ matches xhold_nl1
-xhold_ns1 hold_nsink hold_nsink vss       vss       sg13_lv_nmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ sink mirror, W/L 8 as xamp_ns1
-xhold_ns2 trim      hold_nsink vss       vss       sg13_lv_nmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ sinks xhold_n2's current from trim
-xhold_nt  hold_ntail iref      vss       vss       sg13_lv_nmos w=1u l=2u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail, two units (12.5 uA)
-xhold_p1  hold_pload dump      hold_ptail hold_ptail sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as xamp_p1
-xhold_p2  hold_pfold vctrl     hold_ptail hold_ptail sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches xhold_p1
-xhold_pl1 hold_pload hold_pload vss       vss       sg13_lv_nmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ as xhold_ns1
-xhold_pl2 trim      hold_pload vss       vss       sg13_lv_nmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ sinks xhold_p1's current from trim
-xhold_pl3 hold_pfold hold_pfold vss       vss       sg13_lv_nmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ matches xhold_pl1
-xhold_pl4 hold_psrc  hold_pfold vss       vss       sg13_lv_nmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ matches xhold_pl1
-xhold_ps1 hold_psrc  hold_psrc  vdd       vdd       sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ as xhold_nl1
-xhold_ps2 trim      hold_psrc  vdd       vdd       sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ sources xhold_p2's current into trim
-xhold_pt  hold_ptail pbias     vdd       vdd       sg13_lv_pmos w=40u l=0.6u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u $ tail, as xamp_pt
-xhold_cap trim     vss                           cap_cmim w=36.5u l=36.5u $ 2 pF integrator, sets the hold loop's crossover
-xtrim_p   dump     trim      vdd       vdd       sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ trim source; with xtrim_n about 15 uA each at the crossing, +-40 uA of range
-xtrim_n   dump     trim      vss       vss       sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ trim sink, W/L a quarter of xtrim_p's for an equal current near trim 0.55 V
+* The amplifier of the former buffer compares dump with vctrl and integrates
+* on trim, which steers a small inverter into dump. Its inputs are swapped
+* because the inverter inverts. Its output sits at 0.26 to 0.72 V instead of
+* at dump, nearer its mirrors' diode voltages, so its own offset is smaller
+* than it was at dump. The 2 pF integrator keeps this loop far slower than
+* the follower, so the two do not fight during a pulse.
+xhold_n1  hold_nload dump       hold_ntail vss        sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xamp_n1
+xhold_n2  hold_nfold vctrl      hold_ntail vss        sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xhold_n1
+xhold_nl1 hold_nload hold_nload vdd        vdd        sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ mirror load, W/L 16 as xamp_nl1
+xhold_nl2 trim       hold_nload vdd        vdd        sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ sources xhold_n1's current into trim
+xhold_nl3 hold_nfold hold_nfold vdd        vdd        sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ matches xhold_nl1
+xhold_nl4 hold_nsink hold_nfold vdd        vdd        sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ matches xhold_nl1
+xhold_ns1 hold_nsink hold_nsink vss        vss        sg13_lv_nmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ sink mirror, W/L 8 as xamp_ns1
+xhold_ns2 trim       hold_nsink vss        vss        sg13_lv_nmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ sinks xhold_n2's current from trim
+xhold_nt  hold_ntail iref       vss        vss        sg13_lv_nmos w=1u l=2u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail, two units (12.5 uA)
+xhold_p1  hold_pload dump       hold_ptail hold_ptail sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as xamp_p1
+xhold_p2  hold_pfold vctrl      hold_ptail hold_ptail sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches xhold_p1
+xhold_pl1 hold_pload hold_pload vss        vss        sg13_lv_nmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ as xhold_ns1
+xhold_pl2 trim       hold_pload vss        vss        sg13_lv_nmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ sinks xhold_p1's current from trim
+xhold_pl3 hold_pfold hold_pfold vss        vss        sg13_lv_nmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ matches xhold_pl1
+xhold_pl4 hold_psrc  hold_pfold vss        vss        sg13_lv_nmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ matches xhold_pl1
+xhold_ps1 hold_psrc  hold_psrc  vdd        vdd        sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ as xhold_nl1
+xhold_ps2 trim       hold_psrc  vdd        vdd        sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ sources xhold_p2's current into trim
+xhold_pt  hold_ptail pbias      vdd        vdd        sg13_lv_pmos w=40u l=0.6u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u $ tail, as xamp_pt
+xhold_cap trim       vss                              cap_cmim w=36.5u l=36.5u $ 2 pF integrator
+xtrim_p   dump       trim       vdd        vdd        sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ trim source, gm/ID 5.4 at 20 uA with trim at 0.5 V
+xtrim_n   dump       trim       vss        vss        sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ trim sink, a quarter of xtrim_p's W/L: 16 uA at trim 0.5 V, gm/ID 6.5
 
 * ------------------------------------------------------------------------------
 * Wire estimates
