@@ -3,10 +3,11 @@
 * ==============================================================================
 
 .subckt pump up upb dn dnb icp3 icp2 icp1 icp0 iref vctrl vdd vss
-* floorplan: 90 x 60 um; DAC and reference diodes west, the up and down
+* floorplan: 110 x 60 um; DAC and reference diodes west, the up and down
 * sources with their replicas interdigitated in the middle next to vctrl,
-* steering switches between them, both amplifiers east, the Miller cap over
-* the sources
+* steering switches between them, the amplifiers east, the Miller cap over
+* the sources and the dump and trim caps (two 36.5 um MIM squares) over the
+* amplifiers
 
 * ------------------------------------------------------------------------------
 * Reference and current DAC
