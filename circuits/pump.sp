@@ -107,7 +107,9 @@ xbuf_pl3 buf_pfold buf_pfold vss       vss       sg13_lv_nmos w=16u l=1u ng=2 m=
 xbuf_pl4 buf_psrc  buf_pfold vss       vss       sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ matches xbuf_pl1
 xbuf_ps1 buf_psrc  buf_psrc  vdd       vdd       sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ as xbuf_nl1
 xbuf_ps2 dump      buf_psrc  vdd       vdd       sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ sources xbuf_p2's current into dump
-xbuf_pt  buf_ptail pbias     vdd       vdd       sg13_lv_pmos w=40u l=0.6u ng=5 m=8 as=8.8p ad=8.8p ps=50.2u pd=50.2u $ tail, four units of xpbias: 128 uA at icp 4, scales with the pump
+xbuf_pt  buf_ptail buf_pbias vdd       vdd       sg13_lv_pmos w=40u l=0.6u ng=5 m=8 as=8.8p ad=8.8p ps=50.2u pd=50.2u $ tail, 100 uA at every icp
+xbuf_pd  buf_pbias buf_pbias vdd       vdd       sg13_lv_pmos w=40u l=0.6u ng=5 m=2 as=8.8p ad=8.8p ps=50.2u pd=50.2u $ tail diode, a quarter of xbuf_pt
+xbuf_pr  buf_pbias iref      vss       vss       sg13_lv_nmos w=1u l=2u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four units (25 uA) into the tail diode
 xbuf_cap dump      vss                           cap_cmim w=36.5u l=36.5u $ 2 pF: a 300 ps pulse of the idle source moves dump by 19 mV, not 75 mV
 
 * ------------------------------------------------------------------------------
