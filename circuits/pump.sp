@@ -99,7 +99,7 @@ xbuf_nl4 buf_nsink buf_nfold vdd       vdd       sg13_lv_pmos w=16u l=0.5u ng=2 
 xbuf_ns1 buf_nsink buf_nsink vss       vss       sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ sink mirror, gm/ID 20 at 50 uA, saturated down to dump 0.3 V
 xbuf_ns2 dump      buf_nsink vss       vss       sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ sinks xbuf_n2's current from dump
 xbuf_nt  buf_ntail iref      vss       vss       sg13_lv_nmos w=1u l=2u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail, sixteen units (100 uA)
-xbuf_p1  buf_pload vctrl     buf_ptail buf_ptail sg13_lv_pmos w=8u l=0.5u ng=1 m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ PMOS pair, 64 um at 64 uA: gm/ID 14 at icp 4
+xbuf_p1  buf_pload vctrl     buf_ptail buf_ptail sg13_lv_pmos w=8u l=0.5u ng=1 m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ PMOS pair, 64 um at 50 uA: gm/ID 16
 xbuf_p2  buf_pfold dump      buf_ptail buf_ptail sg13_lv_pmos w=8u l=0.5u ng=1 m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches xbuf_p1
 xbuf_pl1 buf_pload buf_pload vss       vss       sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ mirror load, as xbuf_ns1
 xbuf_pl2 dump      buf_pload vss       vss       sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ sinks xbuf_p1's current from dump
@@ -107,6 +107,9 @@ xbuf_pl3 buf_pfold buf_pfold vss       vss       sg13_lv_nmos w=16u l=1u ng=2 m=
 xbuf_pl4 buf_psrc  buf_pfold vss       vss       sg13_lv_nmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ matches xbuf_pl1
 xbuf_ps1 buf_psrc  buf_psrc  vdd       vdd       sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ as xbuf_nl1
 xbuf_ps2 dump      buf_psrc  vdd       vdd       sg13_lv_pmos w=16u l=0.5u ng=2 m=4 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ sources xbuf_p2's current into dump
+* The PMOS tail has a diode of its own. On pbias its gate coupling kicked the
+* sources' bias at each vctrl step and the replica overshot a 50 mV step by
+* 39 % at icp 15.
 xbuf_pt  buf_ptail buf_pbias vdd       vdd       sg13_lv_pmos w=40u l=0.6u ng=5 m=8 as=8.8p ad=8.8p ps=50.2u pd=50.2u $ tail, 100 uA at every icp
 xbuf_pd  buf_pbias buf_pbias vdd       vdd       sg13_lv_pmos w=40u l=0.6u ng=5 m=2 as=8.8p ad=8.8p ps=50.2u pd=50.2u $ tail diode, a quarter of xbuf_pt
 xbuf_pr  buf_pbias iref      vss       vss       sg13_lv_nmos w=1u l=2u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four units (25 uA) into the tail diode
