@@ -67,16 +67,16 @@ Hand runs of `benches/loop/run C --band B` with BENCH_RUNS set (schematic). L2 a
 | L1 | slow, 31 | -311, -342, -259, -148, -42, +39, +89, +108, +105, +88, +64, +41, +22, +10, +3, +2, +5, +9, +13, +17, +19 | +108.4 | 14.1 |
 | L1 | fast, 3 | -311, -279, -207, -131, -64, -14, +18, +35, +41, +40, +35, +29, +23, +18, +15 | +41.0 | 24.0 |
 | L2 | tt, 14 | -311, -300, -215, -119, -35, +28, +65, +82, +84, +76, +64, +52, +41, +34, +28, +26, +25, +25, +25, +25, +26, +25 | +83.8 | 28.0 |
-| L3 | fast, 3 | L3ROW |
+| L3 | fast, 3 | -311, -279, -207, -130, -63, -13, +19, +36, +42, +41, +36, +30, +24, +20, +16 | +41.9 | 25.1 |
 
 Every run locked: settled 1, 32.0 cycles per reference, no early or late cycles. At slow the run stopped while the error was still rising again (+19 ps at its last edge).
 
-At tt the fix brings the level the loop settles to from +27..+32 ps down to +23..+25 ps, against +16 ps with the behavioural pump, and the overshoot from +97 ps to +82..+84 ps. The overshoot falls from +117 to +108 ps at slow and from +63 to +41 ps at fast. The phase_offset row is met at slow and fast but not at tt, where the run still stops with the error in its tail and its ten edges average 28.0 ps. The phase_offset row stays on the pending list at tt with these figures.
+At tt the fix brings the level the loop settles to from +27..+32 ps down to +23..+25 ps, against +16 ps with the behavioural pump, and the overshoot from +97 ps to +82..+84 ps. The overshoot falls from +117 to +108 ps at slow and from +63 to +41 ps at fast. The phase_offset row is not met at tt, where the run still stops with the error in its tail and its ten edges average 28.0 ps (28.3 ps in L1). At fast it reads 25.1 ps on commit b0e6cba, just past the limit, against 24.0 ps in L1, and at slow 14.1 ps in L1. The slow corner was not run on commit b0e6cba. The phase_offset row stays on the pending list at tt and fast with these figures.
 
 What is left is the charge of the long pulses themselves. A 300 ps pulse delivers about 17 % less than 125 uA for 300 ps, as in the first cycle of the table under Cause, so the loop's proportional kick is short during the large errors and the loop overshoots further than with the behavioural pump. The likely cause, not confirmed by a run, is the source that joins at the end of the pulse. Its node sits at dump, while vctrl has moved by some 37 mV on the filter's 1 pF by then, so the node takes its capacitance times that step from vctrl and hands it to dump when the reset ends. The filter's switch capacitance belongs to the filter's repair (DR-45).
 
 ### Other pump figures
 
-The pump bench at tt on commit b0e6cba (`signoff sim signoff/pewter.toml pump --corner tt`, schematic) gives a spur of -49.7 dBc (-50.2 dBc on commit 6b5cf38), 0.146 % for pump_mismatch, and its own lock offset with equal 40 ps edges at +6.0 ps at icp 4 and +13.0 ps at icp 15 (+4.0 and +11.1 ps on commit 6b5cf38). The static deck at tt gives 0.146 % for pump_mismatch, and its twelve seeds 0.09 to 1.16 % (`signoff sim signoff/pewter.toml pump_static --corner tt`, with and without `--samples 0`). The offset deck at tt with nominal devices puts the lock offset at -2.3 ps, against -4.3 ps on commit 6b5cf38 (`signoff sim signoff/pewter.toml offset --corner tt --samples 0`). Its twelve seeds were not run.
+The pump bench at tt on commit b0e6cba (`signoff sim signoff/pewter.toml pump --corner tt`, schematic) gives a spur of -49.7 dBc (-50.2 dBc on commit 6b5cf38), 0.146 % for pump_mismatch, and its own lock offset with equal 40 ps edges at +6.0 ps at icp 4 and +13.0 ps at icp 15 (+4.0 and +11.1 ps on commit 6b5cf38). At slow the same bench gives -50.3 dBc, 0.469 % for pump_mismatch, and the replica step settles in 83.8 ns at icp 0 and 74.3 ns at icp 15 with 0.0 and 3.2 % overshoot (124.8 and 71.2 ns, 1.4 and 0.0 % before the fix). The static deck at tt gives 0.146 % for pump_mismatch, and its twelve seeds 0.09 to 1.16 % (`signoff sim signoff/pewter.toml pump_static --corner tt`, with and without `--samples 0`). The offset deck at tt with nominal devices puts the lock offset at -2.3 ps, against -4.3 ps on commit 6b5cf38 (`signoff sim signoff/pewter.toml offset --corner tt --samples 0`). Its twelve seeds were not run.
 
 The replica step is the one figure the fix made worse. With the follower's tail on pbias (commit 6b5cf38) the replica overshot a 50 mV vctrl step by 38.8 % at icp 15, against 1.4 % before the fix, and the tail's gate coupling kicked pbias by 1.8 mV at the step. With a diode of its own for the tail the kick is 0.7 mV and the overshoot 10.6 %. Settling within 1 mV stays near 50 ns at icp 15 and falls from 94 ns to 54 to 59 ns at icp 0 (pump bench at tt and a hand run of its replica deck, schematic). The remaining overshoot has not been traced.
