@@ -77,6 +77,6 @@ What is left is the charge of the long pulses themselves. A 300 ps pulse deliver
 
 ### Other pump figures
 
-The pump bench at tt on commit b0e6cba (`signoff sim signoff/pewter.toml pump --corner tt`, schematic) gives a spur of -49.7 dBc (-50.2 dBc on commit 6b5cf38), 0.146 % for pump_mismatch, and its own lock offset with equal 40 ps edges at +6.0 ps at icp 4 and +13.0 ps at icp 15 (+4.0 and +11.1 ps on commit 6b5cf38). At slow the same bench gives -50.3 dBc, 0.469 % for pump_mismatch, and the replica step settles in 83.8 ns at icp 0 and 74.3 ns at icp 15 with 0.0 and 3.2 % overshoot (124.8 and 71.2 ns, 1.4 and 0.0 % before the fix). The static deck at tt gives 0.146 % for pump_mismatch, and its twelve seeds 0.09 to 1.16 % (`signoff sim signoff/pewter.toml pump_static --corner tt`, with and without `--samples 0`). The offset deck at tt with nominal devices puts the lock offset at -2.3 ps, against -4.3 ps on commit 6b5cf38 (`signoff sim signoff/pewter.toml offset --corner tt --samples 0`). Its twelve seeds were not run.
+The pump bench at tt on commit b0e6cba (`signoff sim signoff/pewter.toml pump --corner tt`, schematic) gives a spur of -49.7 dBc (-50.2 dBc on commit 6b5cf38), 0.146 % for pump_mismatch, and its own lock offset with equal 40 ps edges at +6.0 ps at icp 4 and +13.0 ps at icp 15 (+4.0 and +11.1 ps on commit 6b5cf38). At slow the same bench gives -50.3 dBc, 0.469 % for pump_mismatch, and the replica step settles in 83.8 ns at icp 0 and 74.3 ns at icp 15 with 0.0 and 3.2 % overshoot (124.8 and 71.2 ns, 1.4 and 0.0 % before the fix). At fast it gives -51.0 dBc, 0.094 % for pump_mismatch, and replica settling in 41.7 and 35.8 ns with 0.0 and 10.6 % overshoot (76.8 and 34.8 ns, 4.0 and 0.5 % before the fix). The static deck at tt gives 0.146 % for pump_mismatch, and its twelve seeds 0.09 to 1.16 % (`signoff sim signoff/pewter.toml pump_static --corner tt`, with and without `--samples 0`). The offset deck at tt with nominal devices puts the lock offset at -2.3 ps, against -4.3 ps on commit 6b5cf38 (`signoff sim signoff/pewter.toml offset --corner tt --samples 0`). Its twelve seeds were not run.
 
 The replica step is the one figure the fix made worse. With the follower's tail on pbias (commit 6b5cf38) the replica overshot a 50 mV vctrl step by 38.8 % at icp 15, against 1.4 % before the fix, and the tail's gate coupling kicked pbias by 1.8 mV at the step. With a diode of its own for the tail the kick is 0.7 mV and the overshoot 10.6 %. Settling within 1 mV stays near 50 ns at icp 15 and falls from 94 ns to 54 to 59 ns at icp 0 (pump bench at tt and a hand run of its replica deck, schematic). The remaining overshoot has not been traced.
