@@ -463,13 +463,14 @@ marked *pending* is listed in signoff/pending under the key given.
        and vtoi's sinks and gain cell are npn13G2v (vce_max 2.2 V), at the
        kit's smallest size with ratios set by multiplicity
        (ring-tail-breakdown.md). The base current is forward at every
-       corner and at the fast process and 125 C. The pushing fell to 0.19
-       of the gain at tt. What is left comes from the bias block's ibias
-       (+1.4 % from 2.375 to 2.625 V) and the DAC's PMOS mirror (+0.7 %),
-       which the drop reference does not follow.
+       corner and at the fast process and 125 C. The pushing then fell to
+       0.19 of the gain at tt. The bias block's core and outputs, the DAC's
+       PMOS outputs and vtoi's fine mirror are now cascoded, so that the
+       tail current follows vdd25 by 0.5 % from 2.375 to 2.625 V against
+       1.4 % before (ring-supply-pushing.md).
      - *Built:* the VCO bench prints pushing_ratio at every corner, project
-       row supply_pushing (at most 0.1). *Pending:* the row misses at
-       0.191, 0.165 and 0.218 (key pewter:spec:supply_pushing).
+       row supply_pushing (at most 0.1): 0.069, 0.061 and 0.091 at tt,
+       slow and fast in hand runs of the VCO bench.
    * - DR-33
      - The ring at tt, band 17, 0.6 V, ran at 312.83 ps with sample_en low
        and 308.66 ps with it high, a pull of 1.35 %, through the ring nodes.
@@ -498,8 +499,9 @@ marked *pending* is listed in signoff/pending under the key given.
      - *Built:* pump_mismatch at every corner and the project row
        pump_mismatch_seeds (12 fixed seeds at tt, static deck bench
        pump_static, worst 1.156 % in a hand run). *Pending:* offset_seeds
-       (12 seeds of the offset deck, at most 25 ps), worst +25.8 ps at
-       seed 4 in hand runs (key pewter:spec:offset_seeds).
+       (12 seeds of the offset deck, at most 25 ps): with the dump
+       follower of DR-43, whose devices draw every seed anew, the seeds
+       read -32.9 to +13.5 ps, one outside (key pewter:spec:offset_seeds).
    * - DR-35
      - The sweep checks twelve settled words two reference cycles after one
        swallow, at 20.7 to 22.1 codes of the 24-code window, never reads the
@@ -551,8 +553,13 @@ marked *pending* is listed in signoff/pending under the key given.
        points at band 0, 0.30 V and band 127, 0.90 V, at both temperature
        ends), at every corner. *Pending:* both miss in the sampler, whose
        latches and phase buffers reach 1.83 to 1.85 V in the loop and
-       1.74 to 1.76 V in the drift bench's points (keys
-       pewter:spec:npn_vce and pewter:spec:npn_vce_drift).
+       1.74 to 1.76 V in the drift bench's points, and the output buffer's
+       tail 1.58 V at fast (keys pewter:spec:npn_vce and
+       pewter:spec:npn_vce_drift). A second attempt, cascoded phase
+       buffers and npn13G2v latch clock pairs, kept every sampler
+       npn13G2 under 1.27 V at every corner and temperature end, but the
+       sampler bench then read two wrong bits of 98, so it is not in the
+       design yet (sampler-vce.md).
    * - DR-40
      - Clocked latches behind biased inputs would still pull the ring by
        0.15 to 1.65 %. A differential pair fed straight from the ring, the
@@ -590,11 +597,15 @@ marked *pending* is listed in signoff/pending under the key given.
        (pump-replica-compensation.md).
      - *Built:* the pump bench prints the replica's settling to 1 mV and
        its overshoot after a 50 mV vctrl step at icp 0 and 15, at every
-       corner (at most 124.8 ns and 4.0 % in hand runs). *Open:* in the
-       closed loop the long-channel pump delivers part of each large
-       correction up to three cycles late, and the loop overshoots to
-       +97 ps at tt against +64 ps with the behavioural pump: the idle
-       source charges dump during each error pulse, the dump buffer leaves
-       dump 15 to 20 mV off vctrl at the next pulses, and the source nodes
-       share that with vctrl (loop-pump-late-charge.md). The phase_offset row misses
-       at tt and fast meanwhile (key pewter:spec:phase_offset).
+       corner. *Fixed:* in the closed loop the long-channel pump delivered
+       part of each large correction up to three cycles late, and the loop
+       overshot to +97 ps at tt against +64 ps with the behavioural pump,
+       because the idle source charged dump during each error pulse and the
+       dump buffer left dump 15 to 20 mV off vctrl at the next pulses. dump
+       is now held by a fast follower whose offset a slow hold loop trims,
+       which keeps dump within 2.7 mV of vctrl after a 300 ps pulse at every
+       corner, and the overshoot fell to +84 ps at tt and +42 ps at fast
+       (loop-pump-late-charge.md). The follower's tail coupling leaves the
+       replica 10.6 % of overshoot at icp 15. The phase_offset row still
+       misses at tt, because the loop run stops in the overshoot's tail
+       (keys pewter:spec:phase_offset and loop-settle).
