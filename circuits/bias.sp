@@ -10,24 +10,11 @@
 * Beta multiplier, 25 uA per branch
 * ------------------------------------------------------------------------------
 * pbias sits near 1.65 V and the core drains near 1.6 V, so the core is hv.
-* xn2 and xp2 are cascoded: uncascoded, their drains followed vdd25 and the
-* core current rose 1.4 % from 2.375 to 2.625 V, which every block copied.
-xn1  nbias nbias vss          vss   sg13_hv_nmos w=10u l=1.8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ gm/ID 6 at 25 uA; L 1.8 for output resistance against the 0.9 V drain step
-xn2  ncas  nbias degeneration vss   sg13_hv_nmos w=10u l=1.8u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ K = 4, gm/ID 11
-xn2c pbias ncasg ncas         vss   sg13_hv_nmos w=10u l=0.9u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ holds the drain of xn2 near 0.4 V
-xrs  degeneration vss vss           rppd w=2u l=38.4u b=0 $ 5.0 kOhm sets 25 uA at tt with the cascoded branches
-xp1  pbias pbias vdd25        vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ 0.84 uA/um (gm/ID 8), gm/gds 520
-xp2  pcas  pbias vdd25        vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ matches xp1
-xp2c nbias pcasg pcas         vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ holds xp2 at 0.4 V of Vsd, 0.32 V at slow and -40 C
-
-* cascode gates, one Vgs and 0.35 V above vss, one Vsg and 0.45 V below vdd25
-* Both drops are 25 uA in rppd, so they track the core current over corners.
-xcn_drop  ncasg ncasg_r vss         rppd w=1u l=54.8u b=0 $ 14 kOhm, 0.35 V
-xcn_src   ncasg pbias   vdd25 vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ 25 uA, as xp1
-xcn_diode ncasg_r ncasg_r vss vss   sg13_hv_nmos w=10u l=1.8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ as xn1
-xcp_diode pcasd pcasd   vdd25 vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ as xp1
-xcp_drop  pcasd pcasg   vss         rppd w=1u l=90u b=0 $ 23 kOhm, 0.45 V: leaves the output cascodes out of triode with their body at vdd25
-xcp_sink  pcasg nbias   vss   vss   sg13_hv_nmos w=10u l=1.8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 25 uA, as xn1
+xn1 nbias        nbias vss          vss   sg13_hv_nmos w=10u l=1.8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ gm/ID 6 at 25 uA; L 1.8 for output resistance against the 0.9 V drain step
+xn2 pbias        nbias degeneration vss   sg13_hv_nmos w=10u l=1.8u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ K = 4, gm/ID 11
+xrs degeneration vss   vss                rppd w=2u l=41u b=0 $ 5.3 kOhm sets 25 uA at tt
+xp1 pbias        pbias vdd25        vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ 0.84 uA/um (gm/ID 8), gm/gds 520
+xp2 nbias        pbias vdd25        vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ matches xp1
 
 * ------------------------------------------------------------------------------
 * Start-up and power-down
@@ -35,28 +22,20 @@ xcp_sink  pcasg nbias   vss   vss   sg13_hv_nmos w=10u l=1.8u ng=1 as=3.4p ad=3.
 * start is high only while the core carries no current; it then pulls pbias
 * down. pd clamps nbias and start low, so nothing restarts the core.
 xs_load   start vss   vdd25 vdd25 sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pull-up, about 10 uA: raises start within 5 ns of the supply
-xs_sense  start nbias vss   vss   sg13_hv_nmos w=12u l=1.8u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ mirror of xn1 at 30 uA; at 20 uA start rose to 0.47 V at fast and 2.625 V with the cascoded core
+xs_sense  start nbias vss   vss   sg13_hv_nmos w=8u l=1.8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror of xn1 at 20 uA, twice xs_load once the core runs
 xs_kick   pbias start vss   vss   sg13_hv_nmos w=2u l=0.9u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.3 mA at full drive pulls the 3 pF of pbias down in a few ns
-xs_kickc  pcasg start vss   vss   sg13_hv_nmos w=2u l=0.9u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ opens the pmos cascodes while xcp_sink is still off
 xpd_core  nbias pd    vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nbias stays below 1 V, so lv is safe here
 xpd_start start pd    vss   vss   sg13_hv_nmos w=1u l=0.9u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ start reaches vdd25, so hv
 
 * ------------------------------------------------------------------------------
 * Outputs, 50 uA each
 * ------------------------------------------------------------------------------
-* A pin may sit anywhere from 0.4 V to vdd25 - 0.75 V.
-xoc0  iout0 pcasg oc0  vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 m=2 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ cascode: the output moved 0.24 % over the supply range with its drain at the pin
-xout0 oc0   pbias vdd25 vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 m=2 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ 2 x xp1 at 0.4 V of Vsd
-xoc1  iout1 pcasg oc1  vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 m=2 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ as xoc0
-xout1 oc1   pbias vdd25 vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 m=2 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ as xout0
-xoc2  iout2 pcasg oc2  vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 m=2 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ as xoc0
-xout2 oc2   pbias vdd25 vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 m=2 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ as xout0
-xoc3  iout3 pcasg oc3  vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 m=2 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ as xoc0
-xout3 oc3   pbias vdd25 vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 m=2 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ as xout0
-xoc4  iout4 pcasg oc4  vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 m=2 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ as xoc0
-xout4 oc4   pbias vdd25 vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 m=2 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ as xout0
-xoc5  iout5 pcasg oc5  vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 m=2 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ as xoc0
-xout5 oc5   pbias vdd25 vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 m=2 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ as xout0
+xout0 iout0 pbias vdd25 vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 m=2 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ 2 x xp1; gm/gds 850 keeps the change under 1% for pins 0.4 to 1.1 V
+xout1 iout1 pbias vdd25 vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 m=2 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ as xout0
+xout2 iout2 pbias vdd25 vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 m=2 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ as xout0
+xout3 iout3 pbias vdd25 vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 m=2 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ as xout0
+xout4 iout4 pbias vdd25 vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 m=2 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ as xout0
+xout5 iout5 pbias vdd25 vdd25 sg13_hv_pmos w=30u l=0.9u ng=3 m=2 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ as xout0
 
 * ------------------------------------------------------------------------------
 * vmid buffer
@@ -78,10 +57,6 @@ xamp_cap   vmid     vss                     cap_cmim w=36.5u l=36.5u $ 2 pF keep
 xw_pbias pbias    vss cparasitic c=8f $ wire estimate, 80 um along the output row
 xw_nbias nbias    vss cparasitic c=2f $ wire estimate, 20 um
 xw_start start    vss cparasitic c=2f $ wire estimate, 20 um
-xw_pcasg pcasg    vss cparasitic c=8f $ wire estimate, 80 um along the output row
-xw_ncasg ncasg    vss cparasitic c=1f $ wire estimate, 10 um
-xw_ncas  ncas     vss cparasitic c=1f $ wire estimate, 10 um
-xw_pcas  pcas     vss cparasitic c=1f $ wire estimate, 10 um
 xw_half  half     vss cparasitic c=3f $ wire estimate, 30 um
 xw_tail  amp_bias vss cparasitic c=3f $ wire estimate, 30 um
 .ends bias

@@ -49,27 +49,12 @@ xs5    sw5   band5 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=32 as=0.68p ad=0.68p
 xs6    sw6   band6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=64 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * DAC sum mirror, 8 : 4 : 1
-* The outputs are cascoded from a gate one Vsg and 0.35 V below vdd25. With
-* their drains at ifine and bandr, which sit a Vbe above vss, the outputs rose
-* 0.25 % more than the diode from 2.375 to 2.625 V.
-xpsum  dlow  dlow  vdd25 vdd25 sg13_hv_pmos w=4u l=0.9u  ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode, 40 to 146 uA; 2x min L against flicker
-xptail tailc dlow  vdd25 vdd25 sg13_hv_pmos w=4u l=0.9u  ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ the DAC sum into the tail reference
-xpband bandc dlow  vdd25 vdd25 sg13_hv_pmos w=4u l=0.9u  ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ half the DAC sum for iband
-xctail ifine dcas  tailc vdd25 sg13_hv_pmos w=4u l=0.45u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode, keeps xptail at 0.57 V of Vsd at band 21 (tt); min L, its mismatch does not count
-xcband bandr dcas  bandc vdd25 sg13_hv_pmos w=4u l=0.45u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xctail
-
-* cascode gate, from a copy of ibias off the DAC sum node
-* Its gate sits on its own branch: a cascode in the diode's path put the DAC
-* sum node, which settles the bands, behind a further resistor.
-xpcas  dcasd dcasd vdd25 vdd25 sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode at 5 uA, Vsg near 1 V
-xrcas  dcasd dcas  vss   rppd w=0.5u l=137u b=0 $ 71 kOhm, 0.35 V
-xqcas  dcas  ibias vss   vss npn13G2v Nx=1 le=1u m=6 $ 5 uA, six units of xqref; dcas reaches 1.25 V
+xpsum  dlow  dlow vdd25 vdd25 sg13_hv_pmos w=4u l=0.9u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode, 40 to 146 uA; 2x min L against flicker
+xptail ifine dlow vdd25 vdd25 sg13_hv_pmos w=4u l=0.9u ng=1 m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ the DAC sum into the tail reference
+xpband bandr dlow vdd25 vdd25 sg13_hv_pmos w=4u l=0.9u ng=1 m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ half the DAC sum for iband
 
 xw_ibias ibias vss cparasitic c=4f $ wire estimate, 40 um across the DAC
 xw_dlow  dlow  vss cparasitic c=4f $ wire estimate, 40 um
-xw_dcas  dcas  vss cparasitic c=4f $ wire estimate, 40 um across the cascodes
-xw_tailc tailc vss cparasitic c=1f $ wire estimate, 10 um
-xw_bandc bandc vss cparasitic c=1f $ wire estimate, 10 um
 
 * ------------------------------------------------------------------------------
 * Tail reference and iband

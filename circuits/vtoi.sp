@@ -8,7 +8,7 @@
 * 0.3 to 0.9 V, splits its tail into ia (vctrl side) and ib (vmid side). A
 * translinear gain cell repeats that split on the band current: the ring sinks
 * iband from the cell's emitters, and the output side carries iband ib / (ia + ib).
-* The output mirror returns about 9/8 of that as ifine, so ifine runs from about
+* The output mirror returns 9/8 of that as ifine, so ifine runs from about
 * 0.43 to 0.9 iband over the window whatever the band.
 
 * ------------------------------------------------------------------------------
@@ -17,8 +17,7 @@
 * The tail is set by a resistor of the same rppd as the degeneration, so the
 * steering range tracks vdd25 - Vsg and not the sheet resistance.
 xmref  gref  gref  vdd25 vdd25 sg13_hv_pmos w=8u l=1.8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ diode, 20 uA at Vsg near 0.9 V
-xrref  gref  gcas  vss   rppd w=0.5u l=16u b=0  $ 82 kOhm in all; the tap 0.16 V below gref biases the output cascode
-xrrefb gcas  vss   vss   rppd w=0.5u l=144u b=0
+xrref  gref  vss   vss   rppd w=0.5u l=160u b=0 $ 82 kOhm
 xmtail tail  gref  vdd25 vdd25 sg13_hv_pmos w=8u l=1.8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1 : 1, Vsd 0.6 V or more with tail at 1.7 V
 
 * ------------------------------------------------------------------------------
@@ -46,19 +45,15 @@ xqout  fold  cella iband vss npn13G2v Nx=1 le=1u $ iband ib / (ia + ib)
 xqdump vdd25 cellb iband vss npn13G2v Nx=1 le=1u $ iband ia / (ia + ib)
 
 * ------------------------------------------------------------------------------
-* Output mirror, 16 : 20, cascoded
+* Output mirror, 16 : 18
 * ------------------------------------------------------------------------------
 * Its gate was the slow node of the tuning path (44 to 90 MHz with 47 um2 of
 * gate at 2.6 to 9 uA). It now carries four times the current through 7 um2
 * of gate, and its pole lies above 1 GHz at band 0. The price is flicker
 * noise: the mirror's share of the fine current's noise rises about 2.6 times
 * in power for the same current ratio.
-* Uncascoded, xmfine's drain sat at ifine, a Vbe above vss, and ifine rose
-* 2.4 % more than the DAC sum from 2.375 to 2.625 V. The cascode holds xmfine
-* at about 0.38 V of Vsd, where 20 units give what 18 gave at 1.6 V.
-xmfold  fold  fold  vdd25 vdd25 sg13_hv_pmos w=1u l=0.45u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 to 37 uA at vmid
-xmfine  finec fold  vdd25 vdd25 sg13_hv_pmos w=1u l=0.45u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sets the fine range, 9 to 11 % either side at the loop band
-xmfinec ifine gcas  finec vdd25 sg13_hv_pmos w=1u l=0.45u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode; its gate follows vdd25 at 0.9 of its step
+xmfold fold  fold  vdd25 vdd25 sg13_hv_pmos w=1u l=0.45u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 to 37 uA at vmid
+xmfine ifine fold  vdd25 vdd25 sg13_hv_pmos w=1u l=0.45u ng=1 m=18 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 9/8 sets the fine range, 9 to 11 % either side at the loop band
 
 xw_gref  gref  vss cparasitic c=2f $ wire estimate, 20 um
 xw_tail  tail  vss cparasitic c=2f $ wire estimate, 20 um
@@ -67,6 +62,4 @@ xw_smid  smid  vss cparasitic c=1f $ wire estimate, 10 um
 xw_cella cella vss cparasitic c=2f $ wire estimate, 20 um
 xw_cellb cellb vss cparasitic c=2f $ wire estimate, 20 um
 xw_fold  fold  vss cparasitic c=2f $ wire estimate, 20 um
-xw_finec finec vss cparasitic c=1f $ wire estimate, 10 um
-xw_gcas  gcas  vss cparasitic c=1f $ wire estimate, 10 um
 .ends vtoi
