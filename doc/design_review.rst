@@ -463,14 +463,17 @@ marked *pending* is listed in signoff/pending under the key given.
        and vtoi's sinks and gain cell are npn13G2v (vce_max 2.2 V), at the
        kit's smallest size with ratios set by multiplicity
        (ring-tail-breakdown.md). The base current is forward at every
-       corner and at the fast process and 125 C. The pushing then fell to
-       0.19 of the gain at tt. The bias block's core and outputs, the DAC's
-       PMOS outputs and vtoi's fine mirror are now cascoded, so that the
-       tail current follows vdd25 by 0.5 % from 2.375 to 2.625 V against
-       1.4 % before (ring-supply-pushing.md).
+       corner and at the fast process and 125 C. The pushing fell to 0.19
+       of the gain at tt. What is left comes from the bias block's ibias
+       (+1.4 % from 2.375 to 2.625 V) and the DAC's PMOS mirror (+0.7 %),
+       which the drop reference does not follow.
      - *Built:* the VCO bench prints pushing_ratio at every corner, project
-       row supply_pushing (at most 0.1): 0.069, 0.061 and 0.091 at tt,
-       slow and fast in hand runs of the VCO bench.
+       row supply_pushing (at most 0.1). *Pending:* the row misses at
+       0.188, 0.167 and 0.218 (key pewter:spec:supply_pushing). A second
+       attempt, cascodes on the bias block's core and outputs, the DAC's
+       outputs and vtoi's fine mirror, read 0.069, 0.061 and 0.091 in the
+       VCO bench, but the closed loop's power-up at fast then stopped in
+       the solver, so it is not in the design (ring-supply-pushing.md).
    * - DR-33
      - The ring at tt, band 17, 0.6 V, ran at 312.83 ps with sample_en low
        and 308.66 ps with it high, a pull of 1.35 %, through the ring nodes.
