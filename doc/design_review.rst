@@ -501,10 +501,9 @@ marked *pending* is listed in signoff/pending under the key given.
        pump-source-node-charge.md).
      - *Built:* pump_mismatch at every corner and the project row
        pump_mismatch_seeds (12 fixed seeds at tt, static deck bench
-       pump_static, worst 1.156 % in a hand run). *Pending:* offset_seeds
-       (12 seeds of the offset deck, at most 25 ps): with the dump
-       follower of DR-43, whose devices draw every seed anew, the seeds
-       read -32.9 to +13.5 ps, one outside (key pewter:spec:offset_seeds).
+       pump_static, worst 1.156 % in a hand run) and the project row
+       offset_seeds (12 seeds of the offset deck, at most 25 ps), -12.9 to
+       +15.3 ps with the dump follower of DR-43 (CI's run on 13026a5).
    * - DR-35
      - The sweep checks twelve settled words two reference cycles after one
        swallow, at 20.7 to 22.1 codes of the 24-code window, never reads the
