@@ -69,7 +69,7 @@ not built yet, is listed in signoff/pending.
 | Drift bench CPU | 1283 s | 1007 s | 1199 s | 7 min planned, missed | bench drift |
 | vctrl excursion over 8 us with hold asserted | 0.0004 mV | 0.083 mV | 0.0006 mV | at most 10 mV | bench hold |
 | Pump up against down current, largest at icp 4 and 15 over 0.30 to 0.90 V | 0.146 % | 0.469 % | 0.094 % | at most 2 % | bench pump |
-| Pump up against down current at 0.25 and 0.95 V, largest | 0.188 % | 1.107 % | 0.106 % | | bench pump on 53db194, before the dump follower |
+| Pump up against down current at 0.25 and 0.95 V, largest | 0.188 % | 1.108 % | 0.105 % | | bench pump |
 | Pump up against down current with the kit's mismatch models, icp 4 and 15 at 0.30, 0.60 and 0.90 V, worst of 12 fixed seeds at tt | 1.16 % | | | at most 2 % | bench pump_static |
 | Replica settling to 1 mV after a 50 mV step of vctrl, icp 0 and 15, and its overshoot at icp 15 | 59.2, 50.7 ns, 10.6 % | 83.8, 74.3 ns, 3.2 % | 41.7, 35.8 ns, 10.6 % | | bench pump |
 | Reference spur in lock with the ring's gain, worse of icp 4 and 15 | -49.72 dBc | -50.34 dBc | -50.97 dBc | at most -33 dBc | bench pump |
@@ -99,8 +99,8 @@ The power bench split the 25.45 mW at tt by block, as the next table shows
 The run of `.ci/run` on 13026a5 took 64 min of wall time in `signoff run`
 on 8 otherwise idle cores, past the 60 min planned. Its command benches
 report about 20,800 s of CPU, and the deck benches (hold, offset, vtoi and
-pump_static) ran about 3,200 s on their cores. It ended in SIGNOFF FAIL on one item alone, the pending
-row of offset_seeds, under which nothing failed any longer, and that row is
+pump_static) ran about 3,200 s on their cores. It ended in SIGNOFF FAIL on
+one item alone, the pending row of offset_seeds, under which nothing failed any longer, and that row is
 now off the list. The benches of the run before, on da86a41, reported about
 39,000 s. The loop, sweep, pull and drift benches still take most of it.
 
