@@ -58,7 +58,7 @@ not built yet, is listed in signoff/pending.
 | Highest band, highest frequency | 7.699 GHz | 6.031 GHz | 9.885 GHz | at least 3.4 GHz | bench vco |
 | Fine range about vmid, worst side of worst band | 8.73 % | 7.26 % | 8.44 % | at least 6 % | bench vco |
 | Band step, widest | 2.17 % | 2.06 % | 2.30 % | at most 3 % | bench vco |
-| VCO gain at the loop band, at vmid and at the 0.30 V and 0.90 V ends | 1.31, 1.33, 1.11 GHz/V | 1.03, 1.06, 0.85 GHz/V | 1.56, 1.60, 1.40 GHz/V | 0.6 to 1.5 GHz/V planned, above it at fast | bench vco (fast: hand run) |
+| VCO gain at the loop band, at vmid and at the 0.30 V and 0.90 V ends | 1.31, 1.33, 1.11 GHz/V | 1.03, 1.06, 0.85 GHz/V | 1.56, 1.60, 1.40 GHz/V | 0.6 to 1.5 GHz/V planned, above it at fast | bench vco |
 | Supply pushing at the loop band, vdd25 2.375 to 2.625 V, over the gain at vmid | 0.188 | 0.167 | 0.218 | at most 0.1, missed | bench vco |
 | Tuning path, vctrl to the stage tail current, -3 dB, worst of bands 0 to 127 | 533 MHz | 431 MHz | 664 MHz | at least 300 MHz | bench vtoi |
 | Ring frequency with sample_en high against low, loop band at vmid | 0.0087 % | 0.0119 % | 0.0050 % | at most 0.05 % | bench pull |
