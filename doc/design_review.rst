@@ -611,3 +611,10 @@ marked *pending* is listed in signoff/pending under the key given.
        replica 10.6 % of overshoot at icp 15. The phase_offset row still
        misses at tt, because the loop run stops in the overshoot's tail
        (keys pewter:spec:phase_offset and loop-settle).
+   * - DR-44
+     - The README gave crossover as the 5 to 8 MHz limit, and a settling
+       time without its start.
+     - Misleading
+     - The limit cell names the -3 dB bandwidth after trim; the settling row
+       names its preset start.
+     - None: documents only.

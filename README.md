@@ -48,11 +48,11 @@ not built yet, is listed in signoff/pending.
 | VCO cycles per reference cycle | 32.006 | 32.007 | 31.991 | 31.97 to 32.03 | bench loop |
 | Phase offset, mean fb - ref of the last ten cycles (still in the overshoot's tail, loop-pump-late-charge note) | +27.9 ps | +17.3 ps | +26.2 ps | -25 to +25 ps, missed at tt and fast | bench loop |
 | Largest overshoot after a start with fb 311 ps early | +83.7 ps | +110.7 ps | +43.1 ps | | bench loop |
-| Time to stay within 50 ps, from the reference's start | 120 ns | 110 ns | 50 ns | | bench loop |
+| Time to stay within 50 ps from the reference's start, after a start with fb 311 ps early and vctrl preset to its lock voltage | 120 ns | 110 ns | 50 ns | | bench loop |
 | Ring frequency at release, from the probe run, and at release after the preset's move | 3.19777, 3.20000 GHz | 3.19986, 3.20001 GHz | 3.19354, 3.19984 GHz | | bench loop |
 | Lock window, cycles inside of the last ten, and undefined readings | 10, 0 | 10, 0 | 10, 0 | | bench loop |
 | Loop band, ring gain at vmid | 14, 1.301 GHz/V | 31, 1.036 GHz/V | 3, 1.567 GHz/V | | bench loop |
-| icp and rz set from that gain, design crossover and damping | 4, 3, 6.47 MHz, 1.80 | 5, 3, 6.19 MHz, 1.76 | 3, 3, 6.23 MHz, 1.77 | crossover 5 to 8 MHz | bench loop |
+| icp and rz set from that gain, design crossover and damping | 4, 3, 6.47 MHz, 1.80 | 5, 3, 6.19 MHz, 1.76 | 3, 3, 6.23 MHz, 1.77 | none (the specification's 5 to 8 MHz applies to the -3 dB bandwidth after trim, not to crossover) | bench loop |
 | Loop run CPU with its probe run, and the ring runs before it | 1547 s, 148 s | 1445 s, 159 s | 1511 s, 251 s | 20 min planned, missed | bench loop |
 | Lowest band, lowest frequency | 2.136 GHz | 1.826 GHz | 2.504 GHz | at most 3.0 GHz | bench vco |
 | Highest band, highest frequency | 7.699 GHz | 6.031 GHz | 9.885 GHz | at least 3.4 GHz | bench vco |
